@@ -1,0 +1,18 @@
+* ============================================================================
+* channel.spice  --  receive channel top level
+* ============================================================================
+.subckt channel inp out iref en k0 k1 k2 k3 rst_in pre_in fast_in vdd vss
+
+Xdrv    rst_in pre_in fast_in rst pre fast vdd vss ctrl_drv
+Xbias   iref en pre k0 k1 k2 k3 vcm vcm_csa ib_csa ib_amp ib_fvf ib_servo
++       ib_mult ik1 ik4 vdd vss bias
+Xcsa    inp csa_out vcm_csa rst ib_csa en vdd vss csa
+Xshaper csa_out out vcm pre fast ik1 ik4 ib_mult ib_amp ib_fvf ib_servo en
++       vdd vss shaper
+
+* wire loads
+Cw_csa_out csa_out vss 100f $ estimated wire load, CSA to multiplier
+Cw_vcm     vcm     vss 200f $ estimated wire load, VCM distribution
+Cw_vcm_csa vcm_csa vss 50f  $ estimated wire load
+
+.ends channel

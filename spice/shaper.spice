@@ -1,0 +1,33 @@
+* ============================================================================
+* shaper.spice  --  CR-RC shaper around the capacitance multiplier
+* ============================================================================
+.subckt shaper in out vcm pre fast ik1 ik4 ib_mult ib_amp ib_fvf ib_servo en
++ vdd vss
+
+* ----------------------------------------------------------------------------
+* Series capacitor, multiplier
+* ----------------------------------------------------------------------------
+Xmult   in  port2 vcm pre ik1 ik4 ib_mult en vdd vss cmult_core
+XR1     port2 sum vss sky130_fd_pr__res_high_po w=1 l=60.4 $ 20 kOhm, tau1 = R1 Ceq = 0.8 us at K = 4
+
+* ----------------------------------------------------------------------------
+* Amplifier, buffer and feedback
+* ----------------------------------------------------------------------------
+Xamp    sum vcm amp_out ib_amp en vdd vss shaper_amp
+Xbuf    amp_out out ib_fvf en vdd vss fvf
+XRf2    out sum vss sky130_fd_pr__res_high_po w=1 l=596 $ 194 kOhm, peak gain Rf2 / (2 R1) = 4.85
+XCf2    out sum sky130_fd_pr__cap_mim_m3_1 w=45.1 l=45.1 $ 4.1 pF, tau2 = tau1
+
+* ----------------------------------------------------------------------------
+* DC servo
+* ----------------------------------------------------------------------------
+Xservo  out vcm sum fast ib_servo en vdd vss servo
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+Cw_sum   sum   vss 100f $ estimated wire load, summing node
+Cw_port2 port2 vss 50f  $ estimated wire load
+Cw_out   out   vss 100f $ estimated wire load, route to the output pin
+
+.ends shaper
