@@ -17,22 +17,22 @@ Vk3   k3   0 {vdd}
 * ----------------------------------------------------------------------------
 * Enable, clock and test burst
 * ----------------------------------------------------------------------------
-* en rises at 5 us; the 4 MHz clock has 2 ns edges; the burst is 0.2 pC
-* at 200 kHz from 40 us on.
+* en rises at 5 us, the 4 MHz clock has 2 ns edges, and the burst is
+* 0.4 pC at 200 kHz from 40 us on.
 Ven_src  en_src  0 pwl(0 0 5u 0 5.002u {vdd})
 Ren      en_src  en 50
 Cen      en      0 20f
 Vclk_src clk_src 0 pulse(0 {vdd} 0.1u 2n 2n 123n 250n)
 Rclk     clk_src clk 50
 Cclk     clk     0 20f
-Vtest    test    0 sin(0 0.2 200k 40u)
+Vtest    test    0 sin(0 0.4 200k 40u)
 
 * ----------------------------------------------------------------------------
 * Sequencer
 * ----------------------------------------------------------------------------
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_sequencer.vvp"]
-.model to_bit    adc_bridge(in_low=0.8 in_high=0.8)
-.model to_level  dac_bridge(out_low=0 out_high=1.62 t_rise=1n t_fall=1n)
+.model to_bit    adc_bridge(in_low={vdd/2} in_high={vdd/2})
+.model to_level  dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 Abits  [clk en] [clk_bit en_bit] to_bit
 Aseq   [clk_bit en_bit] [rst_bit pre_bit fast_bit ready_bit] seq_logic
 Alevel [rst_bit pre_bit fast_bit ready_bit] [rst_in pre_in fast_in ready] to_level
@@ -79,9 +79,9 @@ let inp_move = abs(v(xrx.inp) - inp_before)*wake
 let inp_step_mv = vecmax(inp_move)*1e3
 print inp_step_mv
 
-meas tran out_max max v(out) from=60u to=80u
-meas tran out_min min v(out) from=60u to=80u
-let burst_vpc = (out_max - out_min)/2/0.2
+meas tran out_max max v(out) from=70u to=80u
+meas tran out_min min v(out) from=70u to=80u
+let burst_vpc = (out_max - out_min)/2/0.4
 print burst_vpc
 .endc
 .end

@@ -80,23 +80,37 @@ Xpd_node_c  node_c  enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.
 Xpd_node_d  node_d  en  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * ----------------------------------------------------------------------------
-* VCM divider
+* Keep-alive reference
 * ----------------------------------------------------------------------------
-Xvcm_top_sw vtop    enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ opens the divider while down
-Xvcm_r_top  vtop    vcm vss sky130_fd_pr__res_high_po w=0.35 l=88 $ 90 kOhm, 10 uA through the divider
-Xvcm_r_bot  vcm     vbot vss sky130_fd_pr__res_high_po w=0.35 l=88
-Xvcm_bot_sw vbot    en  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xvcm_cap    vcm     vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, holds VCM against switch kicks
+* Always on. It holds VCM_CSA and the transducer while the channel is down,
+* and the VCM buffer copies it while up, so the input node sees only the
+* buffer and CSA offsets at enable.
+Xkeep_top   vdd     vhold vss sky130_fd_pr__res_xhigh_po w=0.35 l=540 $ 4 MOhm, 0.23 uA at 1.8 V
+Xkeep_bot   vhold   vss   vss sky130_fd_pr__res_xhigh_po w=0.35 l=540 $ 4 MOhm
+Xhold_cap   vhold   vss   sky130_fd_pr__cap_mim_m3_1 w=122 l=122 $ 30 pF, takes the buffer's gate charge at enable
 
 * ----------------------------------------------------------------------------
-* VCM_CSA filter and keep-alive
+* VCM buffer
 * ----------------------------------------------------------------------------
-Xcsa_filt_r vcm     vcm_csa vss sky130_fd_pr__res_xhigh_po w=0.35 l=540 $ 4 MOhm, with 30 pF and the keep-alive a 4 kHz corner
-Xcsa_byp_n  vcm     pre  vcm_csa vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xcsa_byp_p  vcm     preb vcm_csa vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* bypass while pre is asserted, so the filter charges inside the hold time
+* Unity-gain five-transistor OTA. Large pair and long loads keep the
+* offset near 0.3 mV sigma, because it appears at the input at enable.
+Xbuf_tail   btail   iref    vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.6 pd=64.6 $ 20 uA, sinks the precharge kicks
+Xbuf_in_p   bmir    vhold   btail vss sky130_fd_pr__nfet_01v8_lvt w=100 l=2 as=29 ad=29 ps=200.6 pd=200.6 $ 200 um2, weak inversion
+Xbuf_in_n   vcm     vcm     btail vss sky130_fd_pr__nfet_01v8_lvt w=100 l=2 as=29 ad=29 ps=200.6 pd=200.6 $ matched
+Xbuf_ld_d   bmir    bmir    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ lvt keeps the pair drains near 1 V, long for low gm
+Xbuf_ld_o   vcm     bmir    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched
+Xvcm_cap    vcm     vss     sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, dominant pole of the buffer
+
+* tail bias, 2 x the reference unit
+
+* ----------------------------------------------------------------------------
+* VCM_CSA filter
+* ----------------------------------------------------------------------------
+Xcsa_filt_r vcm     vcm_csa vss sky130_fd_pr__res_xhigh_po w=0.35 l=540 $ 4 MOhm, 1.3 kHz with 30 pF
+Xcsa_byp_n  vcm     pre  vcm_csa vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ bypass while pre is asserted, so the
+Xcsa_byp_p  vcm     preb vcm_csa vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.6 pd=16.6 $ buffer absorbs the CSA wake-up kicks
 Xcsa_cap    vcm_csa vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122 $ 30 pF
-Xkeep_top   vdd     vcm_csa vss sky130_fd_pr__res_xhigh_po w=0.35 l=540 $ 4 MOhm each side, 0.23 uA at 1.8 V, always on
-Xkeep_bot   vcm_csa vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=540
+Xdown_n     vhold   enb  vcm_csa vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ ties VCM_CSA to the keep-alive
+Xdown_p     vhold   en   vcm_csa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ while down
 
 .ends bias

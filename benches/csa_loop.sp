@@ -1,0 +1,126 @@
+csa_loop -- charge amplifier loop gain, run and reset states
+* ============================================================================
+* csa_loop.sp  --  charge amplifier loop gain and open-loop gain
+* ============================================================================
+
+.param rstv = 0
+.param tac  = 0
+.param iac  = 0
+
+* ----------------------------------------------------------------------------
+* Supplies and bench references
+* ----------------------------------------------------------------------------
+Vdd     vdd    0      {vdd}
+Vbench  vbench 0      {vdd}
+Vcm     vcm    0      {vdd/2}
+Ven     en     0      {vdd}
+Vrst    rst    0      {vdd*rstv}
+
+* The 10 uA ib and the vref divider are bench stand-ins for the bias block.
+* They hang from their own supply, so idd_ua is the cell's own current.
+Iib     vbench ib     10u
+xrd1    vbench vref   0  sky130_fd_pr__res_high_po w=0.35 l=110
+xrd2    vref   0      0  sky130_fd_pr__res_high_po w=0.35 l=110
+xcref   vref   0      sky130_fd_pr__cap_mim_m3_1  w=100  l=100
+
+* ----------------------------------------------------------------------------
+* Transducer and test charge
+* ----------------------------------------------------------------------------
+C0      inp    0      200p
+Rm      inp    m1     2.0k
+Lm      m1     m2     31.66m
+Cm      m2     0      20p
+Vtest   ts     0      dc 0 ac {tac}
+Rs      ts     ts1    50
+Ctest   ts1    inp    1p
+
+* In reset the transducer is held off the amplifier, so the test charge
+* also reaches the amplifier input node directly.
+Ctest_in ts1   xcsa.inx 1p
+
+* ----------------------------------------------------------------------------
+* Charge amplifier and shaper input load
+* ----------------------------------------------------------------------------
+xcsa    inp    out    vref   rst    ib     en     vdd    0      csa
+xr1     out    p2     0      sky130_fd_pr__res_high_po w=0.35 l=22
+xceq    p2     vcm    sky130_fd_pr__cap_mim_m3_1  w=141  l=141
+
+* Test current into out. The feedback network sits inside the cell, so the
+* loop is not cut. Instead the loaded amplifier gain A = out/inx is taken
+* with the test charge driving the input, and the feedback factor
+* B = inx/out with this current driving out. The loop gain is -A B.
+Iinj    0      out    dc 0 ac {iac}
+
+.control
+set num_threads=1
+
+* ----------------------------------------------------------------------------
+* Operating point, run state
+* ----------------------------------------------------------------------------
+op
+let idd_ua = -i(vdd)*1e6
+let out_error = abs(v(out) - v(vref))
+if out_error > 0.05
+  echo "Error: operating point off, out is not at vref"
+  let stop_on_bad_op = no_such_vector
+end
+print idd_ua
+
+* ----------------------------------------------------------------------------
+* Four driven sweeps
+* ----------------------------------------------------------------------------
+alterparam tac = 1
+reset
+ac dec 40 1 1g
+let gain_run = v(out) / (v(xcsa.inx) - v(vref))
+
+alterparam tac = 0
+alterparam iac = 1
+reset
+ac dec 40 1 1g
+let feedback_run = (v(xcsa.inx) - v(vref)) / v(out)
+
+alterparam rstv = 1
+alterparam iac  = 0
+alterparam tac  = 1
+reset
+ac dec 40 1 1g
+let gain_reset = v(out) / (v(xcsa.inx) - v(vref))
+
+alterparam tac = 0
+alterparam iac = 1
+reset
+ac dec 40 1 1g
+let feedback_reset = (v(xcsa.inx) - v(vref)) / v(out)
+
+* ----------------------------------------------------------------------------
+* Loop gain and margins
+* ----------------------------------------------------------------------------
+let loop_run     = -ac1.gain_run * ac2.feedback_run
+let loop_reset   = -ac3.gain_reset * feedback_reset
+let mag_run      = mag(loop_run)
+let mag_reset    = mag(loop_reset)
+let phase_run    = cph(loop_run) * 180 / pi
+let phase_reset  = cph(loop_reset) * 180 / pi
+let amp_gain     = mag(ac1.gain_run)
+
+* Above a few tens of MHz the forward path through Cf holds |A| near one,
+* so the gain-bandwidth product is read as |A| at 1 MHz times 1 MHz.
+
+meas ac f_cross_run   when mag_run = 1   fall = 1
+meas ac f_cross_reset when mag_reset = 1 fall = 1
+meas ac ph_cross_run   find phase_run   at = f_cross_run
+meas ac ph_cross_reset find phase_reset at = f_cross_reset
+meas ac gain_200k      find amp_gain    at = 200e3
+meas ac gain_1meg      find amp_gain    at = 1e6
+
+let pm_run_deg   = 180 + ph_cross_run
+let pm_reset_deg = 180 + ph_cross_reset
+let pm_deg       = min(pm_run_deg, pm_reset_deg)
+let ugf_mhz      = f_cross_run / 1e6
+let a200         = gain_200k
+let gbw_mhz      = gain_1meg
+print pm_deg pm_run_deg pm_reset_deg ugf_mhz a200 gbw_mhz
+.endc
+
+.end

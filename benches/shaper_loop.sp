@@ -1,0 +1,80 @@
+shaper_loop  --  shaper loop gain, Miller amplifier with the FVF inside
+
+* ============================================================================
+* shaper_loop.sp  --  shaper loop gain and Miller output swing
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Supplies and bench bias
+* ----------------------------------------------------------------------------
+Vdd  vdd 0 {vdd}
+Ven  en  0 {vdd}
+
+* Bias currents and VCM come from ideal bench sources until the bias block
+* lands, so mirror errors of the bias block are not included here.
+Iamp vdd iamp 10u
+Ifvf vdd ifvf 10u
+Idum vdd idum 10u
+Rtop vdd vcm 100k
+Rbot vcm 0   100k
+Cvcm vcm 0   1u
+
+* ----------------------------------------------------------------------------
+* Shaper network
+* ----------------------------------------------------------------------------
+Xr1   inn  mult 0 sky130_fd_pr__res_high_po w=1 l=60.4
+Xceq  mult 0      sky130_fd_pr__cap_mim_m3_1 w=141.3 l=141.3
+Xrf2  out  inn  0 sky130_fd_pr__res_high_po w=1 l=596.1
+Xcf2  out  inn    sky130_fd_pr__cap_mim_m3_1 w=45.1 l=45.1
+Cadc  out  0 5p
+
+* Pulls the summing node to move the output for the swing sweep, zero in .ac
+Ipull inn 0 dc 0
+
+* ----------------------------------------------------------------------------
+* Amplifier, buffer and loop break
+* ----------------------------------------------------------------------------
+Xamp  inn vcm miller iamp en vdd 0 shaper_amp
+Xfvf  fin out ifvf en vdd 0 fvf
+
+* The break keeps DC closed through Lbreak. A dummy FVF with its own 5 pF
+* load gives the Miller output the gate load it has in the channel.
+Lbreak miller fin 1g
+Cbreak fin test 1
+Vtest  test 0 dc 0 ac 1
+Xdum   miller dout idum en vdd 0 fvf
+Cdum   dout 0 5p
+
+.control
+set num_threads=1
+
+* operating point
+op
+let vout_dc = v(out) - v(vcm)
+print vout_dc v(miller)
+
+* loop gain
+ac dec 50 10 1g
+let loop = -v(miller)/v(fin)
+let loop_db = db(loop)
+let loop_ph = 180/pi*cph(loop)
+meas ac ugf when loop_db=0
+meas ac phase_ugf find loop_ph when loop_db=0
+let pm_deg = 180 + phase_ugf
+let ugf_mhz = ugf/1e6
+echo "pm_deg = $&pm_deg"
+echo "ugf_mhz = $&ugf_mhz"
+
+* Miller output margin with the output at the top of its swing
+dc Ipull 0 4u 0.02u
+let swing = 0.3
+if v(vdd)[0] < 1.7
+  let swing = 0.2
+end
+let lift = v(out) - v(vcm)
+let headroom = v(vdd) - v(miller)
+meas dc margin_v find headroom when lift=swing
+let miller_margin_mv = 1000*margin_v
+echo "miller_margin_mv = $&miller_margin_mv"
+.endc
+.end

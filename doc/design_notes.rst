@@ -1,0 +1,146 @@
+.. ===========================================================================
+.. design_notes.rst  --  design failures met, with cause and fix
+.. ===========================================================================
+
+Design notes
+============
+
+Each entry records a failure met while the channel was brought up on the
+schematic at the typical corner, its cause and the fix that was made. Open
+entries say so.
+
+1. Charge amplifier
+-------------------
+
+1.1 Cascode margin at the slow corner
+   The top sources and PMOS cascodes had about 40 mV of saturation margin at
+   ss, 1.62 V and -40 C. The vcp diode was sized for the wrong current. It is
+   now a starved 0.6/0.5 device, the cascodes sit in their own wells, and the
+   top sources were widened.
+
+1.2 Fold current sensitive to the PMOS mirror
+   The fold current fell to 22 uA at slow. The top sources were raised to
+   21 times the pb reference.
+
+1.3 Follower sink started before pb
+   The follower sink came from ``ib`` and pulled ``out`` low while pb was still
+   charging. It is now fed from a pb-derived diode.
+
+1.4 Input pair outran the top sources at enable
+   The tail was mirrored from ``ib`` and turned on within 100 ns, while pb
+   needs about 2 us to charge 30 pF of top-source gate. The pair pulled the
+   fold nodes and the output down by up to 0.5 V, and the output swing
+   coupled into the transducer through Cf and the reset path (inp moved by
+   55 mV). The tail is now mirrored from pb, so it follows the top sources.
+
+1.5 Transducer disturbed while the amplifier wakes
+   Even with 1.4 fixed, the output swings during the first 2 us of bias
+   start-up, and the input pair draws gate charge from both inputs as it
+   turns on. With the transducer on the amplifier input, inp moved by 14 to
+   36 mV at enable, which rings the 200 kHz motional branch for tens of
+   microseconds. The transducer is now held off the amplifier through the
+   reset time: an isolation switch (about 100 Ohm) opens and a hold path
+   (switch and 100 kOhm res_high_po) ties inp to vref. The 100 kOhm with C0
+   gives 20 us, so the fast kicks on vref during wake-up do not reach the
+   transducer. inp now stays within 1 mV until the end of reset.
+
+1.6 Reset loop unstable without the transducer
+   With the transducer held off, Cf and the reset path close the loop with a
+   feedback factor near 0.6, and the phase margin in reset fell to 10 degrees.
+   A 90 pF MIM stands in for C0 on the amplifier input while the transducer is
+   held off. The reset-state margin is 93 degrees at tt (csa_loop).
+
+1.7 Connect step at the end of reset (open)
+   When reset ends, inp joins a virtual ground at VCM_CSA plus the offset,
+   while the transducer was held at the keep-alive voltage. The VCM buffer's
+   offset (-1.6 mV, systematic) and the gate charge that the buffer input draws
+   from the keep-alive node at enable (about 6 mV on 30 pF) give a step of
+   about 5.5 mV at tt. C0 then dumps 1.1 pC onto Cf, the CSA output moves by
+   about 110 mV and decays with Rf Cf, and the servo acquires on this transient
+   in its fast mode. run.baseline_mv is 188 mV at tt against 5 mV. A step
+   below about 0.2 mV is needed, which the present reference scheme cannot
+   give.
+
+2. Capacitance multiplier
+-------------------------
+
+2.1 Port offset currents of several microamps
+   Ratioed mirrors of unequal widths and drain-voltage differences put 2.3 to
+   5.6 uA into the ports. Unit devices and replicas that copy the cascodes
+   brought this to 40 to 70 nA.
+
+2.2 Low Q at 1 MHz
+   The drain conductance of Gm1 and Gm2 loaded node A (about 8 uS) and q_min
+   was 6. NMOS cascodes from vcn fixed this.
+
+2.3 Low Q at 100 kHz
+   Gm4's drain conductance coupled p1 to p2 through its tail (about 2 uS).
+   The Gm4 outputs are now cascoded.
+
+2.4 Second DC state of the gyrator
+   At the fast corner the operating point settled with nodes A and B at 0 V.
+   The ymult bench sets nodesets on both nodes, and the channel precharges C1
+   while pre is asserted.
+
+2.5 Cascode bias did not start
+   vcn was fed from a PMOS mirrored off pb, and pb comes from a replica whose
+   cascode takes its gate from vcn. With both at their rails after power-down
+   the loop stayed off, Gm1 and Gm4 had no tail current and the channel passed
+   no signal in the wake-up transient, although every .ac run (started from a
+   solved operating point) was correct. vcn is now fed from the pc mirror,
+   which starts from ``ib`` alone.
+
+2.6 Node-A precharge pulled VCM down
+   Tying node A to VCM while the loads start up put tens of microamps into
+   VCM, which fell by 90 to 130 mV. Only C1 (node B) is precharged now.
+
+3. Shaper amplifier, buffer and servo
+-------------------------------------
+
+3.1 PMOS threshold at the slow corner
+   pfet_01v8 needed a VSG of 1.25 V at 10 uA. Every analog PMOS in these cells
+   is pfet_01v8_lvt.
+
+3.2 Plain FVF had no drain voltage on the follower
+   With x one VGS above vss, the native follower sat at VDS near 0. The FVF is
+   folded through a PMOS cascode.
+
+3.3 Follower excess phase
+   The follower lagged 40 degrees at 30 MHz with only Cx at node x. A series
+   Rz with Cx adds a zero.
+
+3.4 False servo operating point
+   res_xhigh_po gave the servo an operating point with its buffer at 3.5 V.
+   The servo development runs set nodesets on the integrator nodes.
+
+3.5 Servo release step (open)
+   The servo's buffer offset (about 7 mV) leaves its hold capacitor off the
+   integrator voltage when fast mode ends. The step at the output is 2.2 mV at
+   tt and 3.7 mV at slow against 2 mV. The integrator gain is about 55, so the
+   output rests about 3 mV off for each 0.3 uA of port offset current.
+
+4. Bias and references
+----------------------
+
+4.1 VCM divider too weak
+   A 90 kOhm / 90 kOhm divider (45 kOhm source) let the wake-up currents of
+   the multiplier and the CSA move VCM by up to 130 mV. VCM is now a
+   unity-gain OTA buffer of the always-on keep-alive node.
+
+4.2 VCM buffer pair in triode
+   With pfet_01v8 loads the diode side sat at 0.6 V, the pair had 0.15 V of
+   drain voltage and the buffer output sat 210 mV low. The loads are now
+   pfet_01v8_lvt.
+
+5. Benches and simulator
+------------------------
+
+5.1 Doubled clock edges into the sequencer
+   An adc_bridge with in_low below in_high passes through an unknown state
+   on every edge, and Verilog counts 0 to X and X to 1 as two rising edges.
+   The bridges use one threshold at vdd/2.
+
+5.2 Missing sequencer image is only a warning
+   d_cosim that cannot open its image prints a warning and leaves its outputs
+   low. The run bench measures the rise of ready, which then fails and voids
+   the run.

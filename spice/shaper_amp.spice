@@ -1,0 +1,43 @@
+* ============================================================================
+* shaper_amp.spice  --  two-stage Miller amplifier of the shaper
+* ============================================================================
+
+.subckt shaper_amp inn inp out ib en vdd vss
+
+* ----------------------------------------------------------------------------
+* Enable
+* ----------------------------------------------------------------------------
+XMpinv enb en  vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58  $ logic inverter
+XMninv enb en  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ logic inverter
+XMnoff ib  enb vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58  $ clamps mirror gate when off
+XMpoff o1  en  vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58  $ holds second stage off
+
+* ----------------------------------------------------------------------------
+* Bias
+* ----------------------------------------------------------------------------
+XMnd   ib  ib  vss vss sky130_fd_pr__nfet_01v8 w=2   l=1    as=0.58  ad=0.58  ps=4.58 pd=4.58  $ 10 uA reference diode
+XMnt   tail ib vss vss sky130_fd_pr__nfet_01v8 w=8   l=1    as=2.32  ad=2.32  ps=16.58 pd=16.58 $ 40 uA tail, low VDS at slow
+
+* ----------------------------------------------------------------------------
+* First stage
+* ----------------------------------------------------------------------------
+XMin   d1  inn tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58  $ weak inversion, gm 0.45 mS
+XMip   o1  inp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58  $ matched to XMin
+XMld   d1  d1  vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=2  l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ mirror load, 20 uA
+XMlo   o1  d1  vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=2  l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ mirror load, 20 uA
+
+* ----------------------------------------------------------------------------
+* Second stage
+* ----------------------------------------------------------------------------
+XMp2   out o1  vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58 $ 150 uA, same density as the load
+XMn2   out ib  vss vss  sky130_fd_pr__nfet_01v8 w=30  l=1    as=8.7   ad=8.7   ps=60.58 pd=60.58 $ 150 uA sink
+
+* ----------------------------------------------------------------------------
+* Miller compensation
+* ----------------------------------------------------------------------------
+Xrc    out cz  vss sky130_fd_pr__res_high_po w=1 l=6                                         $ zero nulling
+Xcc    cz  o1  sky130_fd_pr__cap_mim_m3_1 w=25 l=25                                         $ sets GBW with gm of the pair
+Cwo1   o1  vss 20f                                                                               $ estimated wire load
+Cwout  out vss 30f                                                                               $ estimated wire load
+
+.ends shaper_amp
