@@ -34,7 +34,6 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas ac f_low when gain=edge rise=1
   meas ac f_high when gain=edge fall=last
   let centre[$code] = sqrt(f_low*f_high)/1000
-  echo "code $code centre_khz $&centre[$code]"
 end
 
 let f_lowest_khz = vecmin(centre)

@@ -94,6 +94,27 @@ entries say so.
    Tying node A to VCM while the loads start up put tens of microamps into
    VCM, which fell by 90 to 130 mV. Only C1 (node B) is precharged now.
 
+2.7 Port offset current under mismatch
+   The channel output rested 100 to 600 mV off VCM in many of the 20 mismatch
+   samples because port 2 drove up to 3.5 uA into R1. The load replicas of Gm3
+   and Gm4 were the largest sources (about 0.8 uA each), because the mismatch
+   of each replica pair set the load current. Their drains are now joined.
+   Dummy cascodes on M2A and M3A remove a DIBL imbalance (node A sat 11 mV off
+   and Gm2 split 16/33 uA), and the pairs, tails and loads were enlarged. The
+   port offset is 141 nA rms over 20 seeds (325 nA worst).
+
+2.8 Mismatch understated by m=
+   Devices copied with m= share one mismatch draw, which hid how much the
+   replicas contributed. Every multi-unit device is now one wide device or
+   separate instances. The sizes were explored with a scratch sizing script
+   outside the project, and the netlist is maintained by hand.
+
+2.9 K grows faster than the code current
+   Gm1 and Gm4 sit in moderate inversion to keep 100 mV of tail margin at the
+   slow corner, so K grows about as ik^1.4 and reaches about 124 pF of Ceq at
+   the top code. q_min at the top code and the fast corner is 8.9 (the
+   multiplier row is judged at the nominal code, where it is 11.2).
+
 3. Shaper amplifier, buffer and servo
 -------------------------------------
 
@@ -110,14 +131,27 @@ entries say so.
    Rz with Cx adds a zero.
 
 3.4 False servo operating point
-   res_xhigh_po gave the servo an operating point with its buffer at 3.5 V.
-   The servo development runs set nodesets on the integrator nodes.
+   res_xhigh_po gave the servo an operating point with the summing node at
+   -316 to -554 V, where the model's voltage coefficient turns the resistance
+   negative. Two small kit junction diodes on ``inj`` exclude that solution,
+   and the channel converges without nodesets at every corner and sample.
 
-3.5 Servo release step (open)
-   The servo's buffer offset (about 7 mV) leaves its hold capacitor off the
-   integrator voltage when fast mode ends. The step at the output is 2.2 mV at
-   tt and 3.7 mV at slow against 2 mV. The integrator gain is about 55, so the
-   output rests about 3 mV off for each 0.3 uA of port offset current.
+3.5 Servo range, gain and release step
+   The first servo buffered a switched hold capacitor. It saturated near
+   +/-0.7 uA against port offset currents of up to 1 uA, its integrator gain
+   of about 55 left 3 mV of output error per 0.3 uA, and the buffer offset
+   (about 7 mV) gave a release step of 2.2 mV at tt and 3.7 mV at slow. The
+   servo is now a Miller integrator with a PMOS output stage, 250 kOhm of
+   injection resistance and a second, 180 times faster input stage that
+   joins the integrator node through a switch while ``fast`` is asserted.
+   The integrating capacitor is never switched. Range is +/-2.5 uA, the error
+   0.25 to 0.67 mV per uA and the release step under 0.6 mV (development
+   transient with a stand-in for the multiplier).
+
+3.6 Servo stages with different offsets
+   The output kept moving by 0.9 to 1.5 mV after release because the slow and
+   fast stages had different built-in offsets. Their loads were resized so the
+   integrator, slow-stage and fast-stage nodes sit within 50 mV of each other.
 
 4. Bias and references
 ----------------------

@@ -8,15 +8,15 @@
 * Series capacitor, multiplier
 * ----------------------------------------------------------------------------
 Xmult   in  port2 vcm pre ik1 ik4 ib_mult en vdd vss cmult_core
-XR1     port2 sum vss sky130_fd_pr__res_high_po w=1 l=60.4 $ 20 kOhm, tau1 = R1 Ceq = 0.8 us at K = 4
+XR1     port2 sum vss sky130_fd_pr__res_high_po w=1 l=56.6 $ 18.8 kOhm, centres f0 between the slow and fast corners
 
 * ----------------------------------------------------------------------------
 * Amplifier, buffer and feedback
 * ----------------------------------------------------------------------------
 Xamp    sum vcm amp_out ib_amp en vdd vss shaper_amp
 Xbuf    amp_out out ib_fvf en vdd vss fvf
-XRf2    out sum vss sky130_fd_pr__res_high_po w=1 l=596 $ 194 kOhm, peak gain Rf2 / (2 R1) = 4.85
-XCf2    out sum sky130_fd_pr__cap_mim_m3_1 w=45.1 l=45.1 $ 4.1 pF, tau2 = tau1
+XRf2    out sum vss sky130_fd_pr__res_high_po w=1 l=565 $ 184 kOhm, peak gain near 0.5 V/pC with K = 4
+XCf2    out sum sky130_fd_pr__cap_mim_m3_1 w=45.1 l=45.1 $ 4.1 pF, tau2 = tau1 = 0.75 us
 
 * ----------------------------------------------------------------------------
 * DC servo
