@@ -6,7 +6,7 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 BUILD    := build
 
-TYPICAL_BENCHES := ac tune noise run ymult csa_loop shaper_loop buffer_loop
+TYPICAL_BENCHES := ac tune noise run headroom ymult csa_loop shaper_loop buffer_loop
 
 .PHONY: all rtl typical test signoff check clean
 

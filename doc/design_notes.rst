@@ -50,16 +50,33 @@ entries say so.
    A 90 pF MIM stands in for C0 on the amplifier input while the transducer is
    held off. The reset-state margin is 93 degrees at tt (csa_loop).
 
-1.7 Connect step at the end of reset (open)
+1.7 Isolation switch in series with C0
+   The first isolation switch (W = 20 um, about 100 Ohm, more at slow) sat in
+   series with C0, so above 10 MHz the amplifier input saw the switch rather
+   than the transducer. The feedback factor rose and the run-state margin at
+   slow fell to 41 degrees, with the loop crossing near 30 MHz. The same held
+   for the switch of the 90 pF stand-in in reset (24 degrees at slow). Both
+   switches are now 80/160 um lvt NMOS and PMOS, and the margins are 57 to
+   108 degrees (csa_loop).
+
+1.8 Connect step at the end of reset (open)
    When reset ends, inp joins a virtual ground at VCM_CSA plus the offset,
    while the transducer was held at the keep-alive voltage. The VCM buffer's
-   offset (-1.6 mV, systematic) and the gate charge that the buffer input draws
-   from the keep-alive node at enable (about 6 mV on 30 pF) give a step of
-   about 5.5 mV at tt. C0 then dumps 1.1 pC onto Cf, the CSA output moves by
-   about 110 mV and decays with Rf Cf, and the servo acquires on this transient
-   in its fast mode. run.baseline_mv is 188 mV at tt against 5 mV. A step
-   below about 0.2 mV is needed, which the present reference scheme cannot
-   give.
+   systematic offset (-1.6 mV at tt) and the gate charge that the buffer input
+   draws from the keep-alive node at enable (about 6 mV on 30 pF, recovering
+   over 70 us) give a step of 2 mV at tt and 7 mV at slow. C0 then moves a
+   charge of C0 times the step onto Cf, the CSA output moves by 20 times the
+   step and decays with Rf Cf, and the servo acquires on this transient in its
+   fast mode. A step below about 0.2 mV is needed for the 5 mV baseline. The
+   same gate-charge draw, from every large input device that turns on at
+   enable, rules out a reference with a few tens of pF, so the fix needs a
+   reference that is both stiff and equal to the keep-alive level.
+
+1.9 Keep-alive against junction leakage at 125 C (open)
+   At the fast corner the transducer rests 28 mV above vdd/2 while the
+   channel is down, because the 2 MOhm keep-alive cannot hold inp against the
+   junction leakage of the hold and isolation switches. At enable inp then
+   moves by 21 mV.
 
 2. Capacitance multiplier
 -------------------------
@@ -166,15 +183,30 @@ entries say so.
    drain voltage and the buffer output sat 210 mV low. The loads are now
    pfet_01v8_lvt.
 
-5. Benches and simulator
+5. Gain window
+--------------
+
+5.1 Charge gain at 200 kHz at the slow corner (open)
+   The burst gain at 200 kHz is 0.362 V/pC at slow against 0.375, while the
+   peak gain at fast is 0.602 against 0.625. The ratio of fast to slow peak
+   gain is 1.44: 1.27 from Cf (MIM, x 1.119 and x 0.882) and the rest from the
+   K temperature slope, which raises f0 at cold by lowering tau1 and so lowers
+   the peak gain Rf2 / R1 tau1 / (tau1 + tau2) there. The motional branch
+   takes about 11% of the charge at 200 kHz through the CSA input impedance
+   and the isolation switch. Reducing the CSA compensation from 6.5 to 5 pF
+   raised the gain at 200 kHz from 300 to 390 and the slow burst gain from
+   0.356 to 0.362. A wider window needs a lower CSA input impedance at
+   200 kHz or a K law that does not move tau1 against tau2.
+
+6. Benches and simulator
 ------------------------
 
-5.1 Doubled clock edges into the sequencer
+6.1 Doubled clock edges into the sequencer
    An adc_bridge with in_low below in_high passes through an unknown state
    on every edge, and Verilog counts 0 to X and X to 1 as two rising edges.
    The bridges use one threshold at vdd/2.
 
-5.2 Missing sequencer image is only a warning
+6.2 Missing sequencer image is only a warning
    d_cosim that cannot open its image prints a warning and leaves its outputs
    low. The run bench measures the rise of ready, which then fails and voids
    the run.

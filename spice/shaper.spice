@@ -15,8 +15,8 @@ XR1     port2 sum vss sky130_fd_pr__res_high_po w=1 l=56.6 $ 18.8 kOhm, centres 
 * ----------------------------------------------------------------------------
 Xamp    sum vcm amp_out ib_amp en vdd vss shaper_amp
 Xbuf    amp_out out ib_fvf en vdd vss fvf
-XRf2    out sum vss sky130_fd_pr__res_high_po w=1 l=565 $ 184 kOhm, peak gain near 0.5 V/pC with K = 4
-XCf2    out sum sky130_fd_pr__cap_mim_m3_1 w=45.1 l=45.1 $ 4.1 pF, tau2 = tau1 = 0.75 us
+XRf2    out sum vss sky130_fd_pr__res_high_po w=1 l=596 $ 194 kOhm, peak gain Rf2 / (2 R1) = 5.2
+XCf2    out sum sky130_fd_pr__cap_mim_m3_1 w=44.2 l=44.2 $ 3.94 pF, tau2 = 0.76 us, near tau1
 
 * ----------------------------------------------------------------------------
 * DC servo
