@@ -56,8 +56,8 @@ entries say so.
    than the transducer. The feedback factor rose and the run-state margin at
    slow fell to 41 degrees, with the loop crossing near 30 MHz. The same held
    for the switch of the 90 pF stand-in in reset (24 degrees at slow). Both
-   switches are now 80/160 um lvt NMOS and PMOS, and the margins are 57 to
-   108 degrees (csa_loop).
+   switches are now 80/160 um lvt NMOS and PMOS, and the margins are 53 to
+   106 degrees (csa_loop).
 
 1.8 Connect step at the end of reset (open)
    When reset ends, inp joins a virtual ground at VCM_CSA plus the offset,
@@ -186,17 +186,20 @@ entries say so.
 5. Gain window
 --------------
 
-5.1 Charge gain at 200 kHz at the slow corner (open)
-   The burst gain at 200 kHz is 0.362 V/pC at slow against 0.375, while the
-   peak gain at fast is 0.602 against 0.625. The ratio of fast to slow peak
+5.1 Charge gain at 200 kHz at the slow corner
+   The burst gain at 200 kHz was 0.349 V/pC at slow against 0.375, while the
+   peak gain at fast was 0.60 against 0.625. The ratio of fast to slow peak
    gain is 1.44: 1.27 from Cf (MIM, x 1.119 and x 0.882) and the rest from the
    K temperature slope, which raises f0 at cold by lowering tau1 and so lowers
    the peak gain Rf2 / R1 tau1 / (tau1 + tau2) there. The motional branch
-   takes about 11% of the charge at 200 kHz through the CSA input impedance
-   and the isolation switch. Reducing the CSA compensation from 6.5 to 5 pF
-   raised the gain at 200 kHz from 300 to 390 and the slow burst gain from
-   0.356 to 0.362. A wider window needs a lower CSA input impedance at
-   200 kHz or a K law that does not move tau1 against tau2.
+   also takes about 12% of the charge at 200 kHz through the CSA input
+   impedance and the isolation switch. The CSA compensation was cut from 6.5
+   to 4 pF, which raises its gain at 200 kHz from 300 to about 480 and halves
+   that loss, and Rf2 went back to 194 kOhm with Cf2 at 3.94 pF to centre f0.
+   The slow burst gain is now 0.376 V/pC, inside the row by only 0.2%, and
+   the reset-state margin at fast is 53 degrees. A wider window needs a lower
+   CSA input impedance at 200 kHz or a K law that does not move tau1 against
+   tau2.
 
 6. Benches and simulator
 ------------------------

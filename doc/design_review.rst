@@ -34,8 +34,8 @@ and fast corners).
        also held off the amplifier through reset (design notes 1.5).
      - run.inp_step_mv, wake_baseline row
      - Open. inp no longer moves during the hold, but the step when it joins
-       the virtual ground is 2 mV at tt, and the baseline row fails at every
-       corner (design notes 1.7).
+       the virtual ground is 2.1 / 7.0 / 21 mV (tt / slow / fast), and the
+       baseline is 27 / 94 / 176 mV against 5 mV (design notes 1.8, 1.9).
    * - DR-2
      - A plain folded cascode has an open-loop gain of about 70 at 200 kHz
        when it drives the shaper input, so only 62% of the charge reaches Cf
@@ -44,13 +44,13 @@ and fast corners).
      - Follower output stage inside the CSA loop, gain >= 250 at 200 kHz;
        centre from the outermost crossings.
      - csa_loop.a200 (row csa_gain_200k), function_tt, centre_frequency
-     - Met: a200 is 303 (tt), 301 (slow) and 289 (fast).
+     - Met: a200 is 488 / 484 / 466 (tt / slow / fast).
    * - DR-3
      - At fast, 1/Cf and the K slope lift the peak gain to 0.66 V/pC.
      - serious
      - Rf2 / R1 set for a typical peak near 0.5 V/pC, gain table by corner.
      - peak_gain row
-     - Met at the nominal corners (see README results).
+     - Met: 0.501 / 0.427 / 0.614 V/pC (tt / slow / fast).
    * - DR-4
      - At ss, 1.62 V and -40 C lvt PMOS inputs leave 0.12 V for the tail.
      - serious
@@ -71,15 +71,16 @@ and fast corners).
      - gm4 cut to about 170 uS; slow DC servo with a fast mode; output within
        20 mV of VCM over 20 samples.
      - ac.out_dc_mv over 20 samples (row output_rest)
-     - Port offset 141 nA rms over 20 seeds after the second multiplier cut.
-       See the results table for the row.
+     - Met: 0.4 to 8.5 mV over the 60 samples, with the port offset at
+       141 nA rms after the second multiplier cut (design notes 2.7).
    * - DR-7
      - 4:1 in K gives exactly 2:1 in f0, compressed to 1.955:1 by the CSA
        high-pass and the shaper loop gain.
      - serious
      - K spans at least 5:1 with near-geometric code steps.
      - tune bench
-     - Met: 114 to 378 kHz at tt, best code within 2.2% of 200 kHz.
+     - Met: 117 to 395 kHz at tt, best code within 0.1 / 2.1 / 3.3% of
+       200 kHz (tt / slow / fast).
    * - DR-8
      - Weak-inversion gm2 gm3 falls at 125 C and a fixed G_A cannot damp the
        node-A tank at every corner.
@@ -94,13 +95,13 @@ and fast corners).
      - major
      - Shaper GBW >= 30 MHz with the FVF inside the loop; K slope.
      - centre_frequency row, 20 samples a corner
-     - See the results table.
+     - Met: 163 to 227 kHz over the 60 samples.
    * - DR-10
      - The multiplier's noise share is 1.5 to 1.7 fC, not 1.0 fC.
      - minor
      - Budget updated.
      - noise row
-     - Met (see the results table).
+     - Met: 1.82 / 1.69 / 2.01 fC (tt / slow / fast).
 
 2. Cases from a second reading
 ------------------------------
@@ -147,7 +148,7 @@ covers it.
      - Fixed. The reset path is about 23 kOhm, a 90 pF capacitor stands for
        C0 while the transducer is held off, and csa_loop reports the lower
        margin of the two states.
-     - csa_phase_margin row: 65 / 86 / 60 degrees (tt / slow / fast)
+     - csa_phase_margin row: 58 / 82 / 53 degrees (tt / slow / fast)
    * - R-6
      - Gm1 and Gm4 cannot be in strong inversion at slow, so the K slope is
        weaker than planned.

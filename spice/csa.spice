@@ -51,7 +51,7 @@ xm4a    xa    vcn   ya   vss  sky130_fd_pr__nfet_01v8     w=20    l=0.5   as=5.8
 xm4b    hz    vcn   yb   vss  sky130_fd_pr__nfet_01v8     w=20    l=0.5   as=5.8   ad=5.8   ps=40.58  pd=40.58  $ mirror cascode
 xm5a    ya    xa    vss  vss  sky130_fd_pr__nfet_01v8     w=36    l=4     as=10.44 ad=10.44 ps=72.58  pd=72.58  $ 50 uA mirror, long for low gm and offset
 xm5b    yb    xa    vss  vss  sky130_fd_pr__nfet_01v8     w=36    l=4     as=10.44 ad=10.44 ps=72.58  pd=72.58  $ 50 uA mirror, long for low gm and offset
-xcc     hz    vss   sky130_fd_pr__cap_mim_m3_1 w=50   l=50                                                       $ dominant pole, about 77 MHz GBW
+xcc     hz    vss   sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6                                                     $ dominant pole, about 96 MHz GBW
 
 * ----------------------------------------------------------------------------
 * Follower
