@@ -10,14 +10,8 @@ buffer_loop  --  FVF local loop gain with the 5 pF ADC load
 Vdd  vdd 0 {vdd}
 Ven  en  0 {vdd}
 
-* Bias currents and VCM come from ideal bench sources until the bias block
-* lands, so mirror errors of the bias block are not included here.
-Ia   vdd ia 10u
-Ib   vdd ib 10u
-Ic   vdd ic 10u
-Rtop vdd vcm 100k
-Rbot vcm 0   100k
-Cvcm vcm 0   1u
+* The bias block feeds the three copies from three of its 10 uA outputs.
+.include $ROOT/benches/bias_nominal.spice
 
 * ----------------------------------------------------------------------------
 * Three copies of the buffer
@@ -26,9 +20,9 @@ Cvcm vcm 0   1u
 * forced in copies b and c to the DC level of the closed copy a. Copy c also
 * has its output forced, which leaves only the load admittance of x, and the
 * loop gain is (i(vxb) - i(vxc)) / i(vxc).
-Xa   vcm outa ia en vdd 0 fvf
-Xb   vcm outb ib en vdd 0 fvf
-Xc   vcm outc ic en vdd 0 fvf
+Xa   vcm outa ib_fvf en vdd 0 fvf
+Xb   vcm outb ib_amp en vdd 0 fvf
+Xc   vcm outc ib_servo en vdd 0 fvf
 Cla  outa 0 5p
 Clb  outb 0 5p
 Clc  outc 0 5p

@@ -11,17 +11,10 @@ csa_loop -- charge amplifier loop gain, run and reset states
 * Supplies and bench references
 * ----------------------------------------------------------------------------
 Vdd     vdd    0      {vdd}
-Vbench  vbench 0      {vdd}
-Vcm     vcm    0      {vdd/2}
 Ven     en     0      {vdd}
 Vrst    rst    0      {vdd*rstv}
 
-* The 10 uA ib and the vref divider are bench stand-ins for the bias block.
-* They hang from their own supply, so idd_ua is the cell's own current.
-Iib     vbench ib     10u
-xrd1    vbench vref   0  sky130_fd_pr__res_high_po w=0.35 l=110
-xrd2    vref   0      0  sky130_fd_pr__res_high_po w=0.35 l=110
-xcref   vref   0      sky130_fd_pr__cap_mim_m3_1  w=100  l=100
+.include $ROOT/benches/bias_nominal.spice
 
 * ----------------------------------------------------------------------------
 * Transducer and test charge
@@ -41,9 +34,9 @@ Ctest_in ts1   xcsa.inx 1p
 * ----------------------------------------------------------------------------
 * Charge amplifier and shaper input load
 * ----------------------------------------------------------------------------
-xcsa    inp    out    vref   rst    ib     en     vdd    0      csa
-xr1     out    p2     0      sky130_fd_pr__res_high_po w=0.35 l=22
-xceq    p2     vcm    sky130_fd_pr__cap_mim_m3_1  w=141  l=141
+xcsa    inp    out    vcm_csa rst   ib_csa en     vdd    0      csa
+xmult   out    p2     vcm    bias_pre ik1 ik4 ib_mult en vdd 0 cmult_core
+xr1     p2     vcm    0      sky130_fd_pr__res_high_po w=1 l=56.6
 
 * Test current into out. The feedback network sits inside the cell, so the
 * loop is not cut. Instead the loaded amplifier gain A = out/inx is taken
@@ -59,7 +52,7 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 op
 let idd_ua = -i(vdd)*1e6
-let out_error = abs(v(out) - v(vref))
+let out_error = abs(v(out) - v(vcm_csa))
 if out_error > 0.05
   echo "Error: operating point off, out is not at vref"
   let stop_on_bad_op = no_such_vector
@@ -72,26 +65,26 @@ print idd_ua
 alterparam tac = 1
 reset
 ac dec 40 1 1g
-let gain_run = v(out) / (v(xcsa.inx) - v(vref))
+let gain_run = v(out) / (v(xcsa.inx) - v(vcm_csa))
 
 alterparam tac = 0
 alterparam iac = 1
 reset
 ac dec 40 1 1g
-let feedback_run = (v(xcsa.inx) - v(vref)) / v(out)
+let feedback_run = (v(xcsa.inx) - v(vcm_csa)) / v(out)
 
 alterparam rstv = 1
 alterparam iac  = 0
 alterparam tac  = 1
 reset
 ac dec 40 1 1g
-let gain_reset = v(out) / (v(xcsa.inx) - v(vref))
+let gain_reset = v(out) / (v(xcsa.inx) - v(vcm_csa))
 
 alterparam tac = 0
 alterparam iac = 1
 reset
 ac dec 40 1 1g
-let feedback_reset = (v(xcsa.inx) - v(vref)) / v(out)
+let feedback_reset = (v(xcsa.inx) - v(vcm_csa)) / v(out)
 
 * ----------------------------------------------------------------------------
 * Loop gain and margins

@@ -10,22 +10,16 @@ shaper_loop  --  shaper loop gain, Miller amplifier with the FVF inside
 Vdd  vdd 0 {vdd}
 Ven  en  0 {vdd}
 
-* Bias currents and VCM come from ideal bench sources until the bias block
-* lands, so mirror errors of the bias block are not included here.
-Iamp vdd iamp 10u
-Ifvf vdd ifvf 10u
-Idum vdd idum 10u
-Rtop vdd vcm 100k
-Rbot vcm 0   100k
-Cvcm vcm 0   1u
+.include $ROOT/benches/bias_nominal.spice
 
 * ----------------------------------------------------------------------------
 * Shaper network
 * ----------------------------------------------------------------------------
-Xr1   inn  mult 0 sky130_fd_pr__res_high_po w=1 l=60.4
-Xceq  mult 0      sky130_fd_pr__cap_mim_m3_1 w=141.3 l=141.3
+* The multiplier's port 1 sits on the CSA output, a low impedance at VCM.
+Xmult vcm  mult vcm bias_pre ik1 ik4 ib_mult en vdd 0 cmult_core
+Xr1   mult inn  0 sky130_fd_pr__res_high_po w=1 l=56.6
 Xrf2  out  inn  0 sky130_fd_pr__res_high_po w=1 l=596.1
-Xcf2  out  inn    sky130_fd_pr__cap_mim_m3_1 w=45.1 l=45.1
+Xcf2  out  inn    sky130_fd_pr__cap_mim_m3_1 w=44.2 l=44.2
 Cadc  out  0 5p
 
 * Pulls the summing node to move the output for the swing sweep, zero in .ac
@@ -34,15 +28,15 @@ Ipull inn 0 dc 0
 * ----------------------------------------------------------------------------
 * Amplifier, buffer and loop break
 * ----------------------------------------------------------------------------
-Xamp  inn vcm miller iamp en vdd 0 shaper_amp
-Xfvf  fin out ifvf en vdd 0 fvf
+Xamp  inn vcm miller ib_amp en vdd 0 shaper_amp
+Xfvf  fin out ib_fvf en vdd 0 fvf
 
 * The break keeps DC closed through Lbreak. A dummy FVF with its own 5 pF
 * load gives the Miller output the gate load it has in the channel.
 Lbreak miller fin 1g
 Cbreak fin test 1
 Vtest  test 0 dc 0 ac 1
-Xdum   miller dout idum en vdd 0 fvf
+Xdum   miller dout ib_servo en vdd 0 fvf
 Cdum   dout 0 5p
 
 .control

@@ -3,20 +3,14 @@ ymult -- two-port Y of cmult_core, each port driven in turn
 * ymult.sp  --  cmult_core two-port admittance testbench
 * ============================================================================
 
-.param vdd = 1.8
-
 * ----------------------------------------------------------------------------
-* Supply and bench bias
+* Supply and bias
 * ----------------------------------------------------------------------------
-* Bench currents and a bench divider stand in for the bias block until it is
-* placed. The 1 uF bypass keeps the port AC currents off the VCM node.
+* The ports sit at a bench level of vdd/2, so that their AC currents stay off
+* the VCM that the bias block gives the core.
 Vdd    vdd   0     {vdd}
-Ik1    vdd   ik1   10u
-Ik4    vdd   ik4   10u
-Ib     vdd   ib    10u
-Rtop   vdd   vcm   20k
-Rbot   vcm   0     20k
-Cvcm   vcm   0     1u
+Vport  vport 0     {vdd/2}
+.include $ROOT/benches/bias_nominal.spice
 
 * ----------------------------------------------------------------------------
 * Control levels
@@ -27,10 +21,10 @@ Vpre   pre   0     0
 * ----------------------------------------------------------------------------
 * Ports at VCM, AC drive on port 1 first
 * ----------------------------------------------------------------------------
-Vp1    p1    vcm   dc 0 ac 1
-Vp2    p2    vcm   dc 0 ac 0
+Vp1    p1    vport dc 0 ac 1
+Vp2    p2    vport dc 0 ac 0
 
-xdut   p1 p2 vcm pre ik1 ik4 ib en vdd 0 cmult_core
+xdut   p1 p2 vcm pre ik1 ik4 ib_mult en vdd 0 cmult_core
 
 * The gyrator loop also has a DC state with nodes A and B at the rails,
 * which pre keeps the channel out of. The nodesets steer the bench clear of it.

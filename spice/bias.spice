@@ -99,7 +99,7 @@ Xbuf_in_p   bmir    vhold   btail vss sky130_fd_pr__nfet_01v8_lvt w=100 l=2 as=2
 Xbuf_in_n   vcm     vcm     btail vss sky130_fd_pr__nfet_01v8_lvt w=100 l=2 as=29 ad=29 ps=200.6 pd=200.6 $ matched
 Xbuf_ld_d   bmir    bmir    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ lvt keeps the pair drains near 1 V, long for low gm
 Xbuf_ld_o   vcm     bmir    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched
-Xvcm_cap    vcm     vss     sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, dominant pole of the buffer
+Xvcm_cap    vcm     vss     sky130_fd_pr__cap_mim_m3_1 w=173 l=173 $ 60 pF, the multiplier uses VCM as its reference and needs it stiff at its 5 MHz node-A tank
 
 * tail bias, 2 x the reference unit
 
