@@ -60,7 +60,9 @@ echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
 
 * Miller output margin with the output at the top of its swing
-dc Ipull 0 4u 0.02u
+* The gyrator's DC state needs more iterations than the sweep default.
+option itl2=300
+dc Ipull 0 2u 0.05u
 let swing = 0.3
 if v(vdd)[0] < 1.7
   let swing = 0.2

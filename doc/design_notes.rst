@@ -64,7 +64,7 @@ entries say so.
    while the transducer was held at the keep-alive voltage. The VCM buffer's
    systematic offset (-1.6 mV at tt) and the gate charge that the buffer input
    draws from the keep-alive node at enable (about 6 mV on 30 pF, recovering
-   over 70 us) give a step of 2 mV at tt and 7 mV at slow. C0 then moves a
+   over 70 us) give a step of 3 mV at tt and 7 mV at slow. C0 then moves a
    charge of C0 times the step onto Cf, the CSA output moves by 20 times the
    step and decays with Rf Cf, and the servo acquires on this transient in its
    fast mode. A step below about 0.2 mV is needed for the 5 mV baseline. The
@@ -76,7 +76,7 @@ entries say so.
    At the fast corner the transducer rests 28 mV above vdd/2 while the
    channel is down, because the 2 MOhm keep-alive cannot hold inp against the
    junction leakage of the hold and isolation switches. At enable inp then
-   moves by 21 mV.
+   moves by 19 mV.
 
 2. Capacitance multiplier
 -------------------------
@@ -131,6 +131,15 @@ entries say so.
    slow corner, so K grows about as ik^1.4 and reaches about 124 pF of Ceq at
    the top code. q_min at the top code and the fast corner is 8.9 (the
    multiplier row is judged at the nominal code, where it is 11.2).
+
+2.10 Node-A tank undamped through VCM (open at slow)
+   With the bias block in place of a bench divider with 1 uF, the ymult bench
+   showed the node-A tank at 5.9 MHz with a Q of 50 and VCM itself peaking
+   15 times. Every reference gate of the transconductors sits on VCM, and
+   their tail currents couple back into it through the gate capacitance, so
+   a VCM of a few kOhm at 5 MHz closes a second loop around the tank. 60 pF
+   on VCM brings the tank Q to 4.2 / 6.0 / 3.1 (tt / slow / fast), and 120 pF
+   only to 5.2 at slow. The slow figure stays above 5.
 
 3. Shaper amplifier, buffer and servo
 -------------------------------------
@@ -209,7 +218,13 @@ entries say so.
    on every edge, and Verilog counts 0 to X and X to 1 as two rising edges.
    The bridges use one threshold at vdd/2.
 
-6.2 Missing sequencer image is only a warning
+6.2 Block benches fed from ideal currents
+   The loop benches and ymult first took their bias from ideal 10 uA sources
+   and a bench divider, and loaded the CSA and the shaper with a 40 pF MIM in
+   place of the multiplier. They now include the bias block and the
+   multiplier itself, which is how 2.10 was found.
+
+6.3 Missing sequencer image is only a warning
    d_cosim that cannot open its image prints a warning and leaves its outputs
    low. The run bench measures the rise of ready, which then fails and voids
    the run.

@@ -34,8 +34,8 @@ and fast corners).
        also held off the amplifier through reset (design notes 1.5).
      - run.inp_step_mv, wake_baseline row
      - Open. inp no longer moves during the hold, but the step when it joins
-       the virtual ground is 2.1 / 7.0 / 21 mV (tt / slow / fast), and the
-       baseline is 27 / 94 / 176 mV against 5 mV (design notes 1.8, 1.9).
+       the virtual ground is 3.2 / 7.0 / 19 mV (tt / slow / fast), and the
+       baseline is 42 / 94 / 160 mV against 5 mV (design notes 1.8, 1.9).
    * - DR-2
      - A plain folded cascode has an open-loop gain of about 70 at 200 kHz
        when it drives the shaper input, so only 62% of the charge reaches Cf
@@ -44,13 +44,13 @@ and fast corners).
      - Follower output stage inside the CSA loop, gain >= 250 at 200 kHz;
        centre from the outermost crossings.
      - csa_loop.a200 (row csa_gain_200k), function_tt, centre_frequency
-     - Met: a200 is 488 / 484 / 466 (tt / slow / fast).
+     - Met: a200 is 483 / 467 / 463 (tt / slow / fast).
    * - DR-3
      - At fast, 1/Cf and the K slope lift the peak gain to 0.66 V/pC.
      - serious
      - Rf2 / R1 set for a typical peak near 0.5 V/pC, gain table by corner.
      - peak_gain row
-     - Met: 0.501 / 0.427 / 0.614 V/pC (tt / slow / fast).
+     - Met: 0.501 / 0.427 / 0.613 V/pC (tt / slow / fast).
    * - DR-4
      - At ss, 1.62 V and -40 C lvt PMOS inputs leave 0.12 V for the tail.
      - serious
@@ -63,7 +63,7 @@ and fast corners).
      - serious
      - Native nfet_03v3_nvt follower; Miller output 0.2 V below vdd.
      - shaper_loop.miller_margin_mv (row miller_swing)
-     - Met: 681 mV (tt, VCM + 0.3 V) and 583 mV (slow, VCM + 0.2 V).
+     - Met: 684 mV (tt, VCM + 0.3 V) and 589 mV (slow, VCM + 0.2 V).
    * - DR-6
      - Gm4 drives gm4 (Vos3 + Vos4) into port 2, about 0.4 uA sigma, moving
        the output by 85 to 155 mV sigma.
@@ -79,7 +79,7 @@ and fast corners).
      - serious
      - K spans at least 5:1 with near-geometric code steps.
      - tune bench
-     - Met: 117 to 395 kHz at tt, best code within 0.1 / 2.1 / 3.3% of
+     - Met: 117 to 397 kHz at tt, best code within 0.2 / 2.0 / 3.4% of
        200 kHz (tt / slow / fast).
    * - DR-8
      - Weak-inversion gm2 gm3 falls at 125 C and a fixed G_A cannot damp the
@@ -87,15 +87,15 @@ and fast corners).
      - serious
      - gm2 gm3 sized at the fast corner; G_A a weak-inversion gm load.
      - ymult.q_min (multiplier_q row), ymult.tank_q (row multiplier_tank)
-     - Met: q_min 16.9 / 22.8 / 11.2 and tank Q 3.4 / 4.6 / 2.6
-       (tt / slow / fast).
+     - q_min met: 19.6 / 26.8 / 12.7. Tank Q 4.2 / 6.0 / 3.1
+       (tt / slow / fast), open at slow (design notes 2.10).
    * - DR-9
      - The shaper's finite loop gain pulls f0 down and leaves about 2% of
        margin at the extreme corners.
      - major
      - Shaper GBW >= 30 MHz with the FVF inside the loop; K slope.
      - centre_frequency row, 20 samples a corner
-     - Met: 163 to 227 kHz over the 60 samples.
+     - Met: 163 to 228 kHz over the 60 samples.
    * - DR-10
      - The multiplier's noise share is 1.5 to 1.7 fC, not 1.0 fC.
      - minor
@@ -148,7 +148,7 @@ covers it.
      - Fixed. The reset path is about 23 kOhm, a 90 pF capacitor stands for
        C0 while the transducer is held off, and csa_loop reports the lower
        margin of the two states.
-     - csa_phase_margin row: 58 / 82 / 53 degrees (tt / slow / fast)
+     - csa_phase_margin row: 58 / 81 / 54 degrees (tt / slow / fast)
    * - R-6
      - Gm1 and Gm4 cannot be in strong inversion at slow, so the K slope is
        weaker than planned.
