@@ -55,8 +55,9 @@ Xref test_ref out_ref iref_ref vdd_ref k0 k1 k2 k3 low low low vdd_ref 0 receive
 .control
 tran 5n 80u
 
-meas tran t_enable when v(en)=0.9 rise=1
-meas tran t_ready when v(ready)=0.81 rise=1
+let half = v(vdd)[0]/2
+meas tran t_enable when v(en)=half rise=1
+meas tran t_ready when v(ready)=half rise=1
 let ready_us = (t_ready - t_enable)*1e6
 print ready_us
 

@@ -92,8 +92,8 @@ Xhold_cap   vhold   vss   sky130_fd_pr__cap_mim_m3_1 w=122 l=122 $ 30 pF, takes 
 * ----------------------------------------------------------------------------
 * VCM buffer
 * ----------------------------------------------------------------------------
-* Unity-gain five-transistor OTA. Large pair and long loads keep the
-* offset near 0.3 mV sigma, because it appears at the input at enable.
+* Unity-gain five-transistor OTA. A large pair and long loads keep its
+* random offset low, because the offset appears at the input at enable.
 Xbuf_tail   btail   iref    vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.6 pd=64.6 $ 20 uA, sinks the precharge kicks
 Xbuf_in_p   bmir    vhold   btail vss sky130_fd_pr__nfet_01v8_lvt w=100 l=2 as=29 ad=29 ps=200.6 pd=200.6 $ 200 um2, weak inversion
 Xbuf_in_n   vcm     vcm     btail vss sky130_fd_pr__nfet_01v8_lvt w=100 l=2 as=29 ad=29 ps=200.6 pd=200.6 $ matched
@@ -101,7 +101,6 @@ Xbuf_ld_d   bmir    bmir    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 
 Xbuf_ld_o   vcm     bmir    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched
 Xvcm_cap    vcm     vss     sky130_fd_pr__cap_mim_m3_1 w=173 l=173 $ 60 pF, the multiplier uses VCM as its reference and needs it stiff at its 5 MHz node-A tank
 
-* tail bias, 2 x the reference unit
 
 * ----------------------------------------------------------------------------
 * VCM_CSA filter
