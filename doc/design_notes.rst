@@ -156,13 +156,21 @@ entries say so.
    The follower lagged 40 degrees at 30 MHz with only Cx at node x. A series
    Rz with Cx adds a zero.
 
-3.4 False servo operating point
+3.4 Shaper amplifier tail at the slow corner
+   The headroom bench showed the tail of the Miller amplifier's input pair
+   with 23 mV of saturation margin at slow. The tail, its reference diode and
+   the second-stage sink were widened three times at the same currents, which
+   gives 84 mV at slow and raised the shaper loop margin by 6 to 10 degrees.
+   Widening the FVF current source in the same way cost the buffer loop 10
+   degrees at slow, so that source still sits at the edge of saturation.
+
+3.5 False servo operating point
    res_xhigh_po gave the servo an operating point with the summing node at
    -316 to -554 V, where the model's voltage coefficient turns the resistance
    negative. Two small kit junction diodes on ``inj`` exclude that solution,
    and the channel converges without nodesets at every corner and sample.
 
-3.5 Servo range, gain and release step
+3.6 Servo range, gain and release step
    The first servo buffered a switched hold capacitor. It saturated near
    +/-0.7 uA against port offset currents of up to 1 uA, its integrator gain
    of about 55 left 3 mV of output error per 0.3 uA, and the buffer offset
@@ -174,7 +182,7 @@ entries say so.
    0.25 to 0.67 mV per uA and the release step under 0.6 mV (development
    transient with a stand-in for the multiplier).
 
-3.6 Servo stages with different offsets
+3.7 Servo stages with different offsets
    The output kept moving by 0.9 to 1.5 mV after release because the slow and
    fast stages had different built-in offsets. Their loads were resized so the
    integrator, slow-stage and fast-stage nodes sit within 50 mV of each other.

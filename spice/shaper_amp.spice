@@ -15,8 +15,8 @@ XMpoff o1  en  vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 as=0.29  ad=0.29  ps
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-XMnd   ib  ib  vss vss sky130_fd_pr__nfet_01v8 w=2   l=1    as=0.58  ad=0.58  ps=4.58 pd=4.58  $ 10 uA reference diode
-XMnt   tail ib vss vss sky130_fd_pr__nfet_01v8 w=8   l=1    as=2.32  ad=2.32  ps=16.58 pd=16.58 $ 40 uA tail, low VDS at slow
+XMnd   ib  ib  vss vss sky130_fd_pr__nfet_01v8 w=6   l=1    as=1.74  ad=1.74  ps=12.58 pd=12.58 $ 10 uA reference diode, wide for a low tail vdsat
+XMnt   tail ib vss vss sky130_fd_pr__nfet_01v8 w=24  l=1    as=6.96  ad=6.96  ps=48.58 pd=48.58 $ 40 uA tail, 100 mV margin at slow
 
 * ----------------------------------------------------------------------------
 * First stage
@@ -30,7 +30,7 @@ XMlo   o1  d1  vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=2  l=0.5 as=0.58 ad=0.58 p
 * Second stage
 * ----------------------------------------------------------------------------
 XMp2   out o1  vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58 $ 150 uA, same density as the load
-XMn2   out ib  vss vss  sky130_fd_pr__nfet_01v8 w=30  l=1    as=8.7   ad=8.7   ps=60.58 pd=60.58 $ 150 uA sink
+XMn2   out ib  vss vss  sky130_fd_pr__nfet_01v8 w=90  l=1    as=26.1  ad=26.1  ps=180.58 pd=180.58 $ 150 uA sink
 
 * ----------------------------------------------------------------------------
 * Miller compensation
