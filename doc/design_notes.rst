@@ -212,9 +212,10 @@ entries say so.
    also takes about 12% of the charge at 200 kHz through the CSA input
    impedance and the isolation switch. The CSA compensation was cut from 6.5
    to 4 pF, which raises its gain at 200 kHz from 300 to about 480 and halves
-   that loss, and Rf2 went back to 194 kOhm with Cf2 at 3.94 pF to centre f0.
-   The slow burst gain is now 0.376 V/pC, inside the row by only 0.2%, and
-   the reset-state margin at fast is 53 degrees. A wider window needs a lower
+   that loss. Rf2 is 196 kOhm and Cf2 3.94 pF, which centres f0 and splits
+   what is left of the window: the slow burst gain is 0.376 V/pC (0.4% inside
+   the row) and the fast peak gain 0.616 V/pC (1.4% inside). The reset-state
+   margin of the CSA at fast is 53 degrees. A wider window needs a lower
    CSA input impedance at 200 kHz or a K law that does not move tau1 against
    tau2.
 

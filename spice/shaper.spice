@@ -15,7 +15,7 @@ XR1     port2 sum vss sky130_fd_pr__res_high_po w=1 l=56.6 $ 18.8 kOhm, centres 
 * ----------------------------------------------------------------------------
 Xamp    sum vcm amp_out ib_amp en vdd vss shaper_amp
 Xbuf    amp_out out ib_fvf en vdd vss fvf
-XRf2    out sum vss sky130_fd_pr__res_high_po w=1 l=596 $ 194 kOhm, peak gain Rf2 / (2 R1) = 5.2
+XRf2    out sum vss sky130_fd_pr__res_high_po w=1 l=602 $ 196 kOhm, sets the gain window between slow and fast
 XCf2    out sum sky130_fd_pr__cap_mim_m3_1 w=44.2 l=44.2 $ 3.94 pF, tau2 = 0.76 us, near tau1
 
 * ----------------------------------------------------------------------------
