@@ -35,7 +35,7 @@ and fast corners).
      - run.inp_step_mv, wake_baseline row
      - Open. inp no longer moves during the hold, but the step when it joins
        the virtual ground is 3.2 / 7.0 / 19 mV (tt / slow / fast), and the
-       baseline is 42 / 94 / 160 mV against 5 mV (design notes 1.8, 1.9).
+       baseline is 42 / 93 / 160 mV against 5 mV (design notes 1.8, 1.9).
    * - DR-2
      - A plain folded cascode has an open-loop gain of about 70 at 200 kHz
        when it drives the shaper input, so only 62% of the charge reaches Cf
@@ -50,14 +50,14 @@ and fast corners).
      - serious
      - Rf2 / R1 set for a typical peak near 0.5 V/pC, gain table by corner.
      - peak_gain row
-     - Met: 0.501 / 0.427 / 0.613 V/pC (tt / slow / fast).
+     - Met: 0.503 / 0.429 / 0.616 V/pC (tt / slow / fast).
    * - DR-4
      - At ss, 1.62 V and -40 C lvt PMOS inputs leave 0.12 V for the tail.
      - serious
      - lvt NMOS input pairs at VCM; 100 mV margin per stack at slow.
      - headroom bench (row headroom)
-     - Open. The FVF current source and the shaper amplifier tail are under
-       100 mV at slow.
+     - Open. The FVF current source has no margin at slow (-6.7 mV); the
+       multiplier's Gm1 pair and the shaper amplifier tail have 84 mV.
    * - DR-5
      - An lvt follower in the FVF needs the Miller output above vdd.
      - serious
@@ -79,7 +79,7 @@ and fast corners).
      - serious
      - K spans at least 5:1 with near-geometric code steps.
      - tune bench
-     - Met: 117 to 397 kHz at tt, best code within 0.2 / 2.0 / 3.4% of
+     - Met: 116 to 394 kHz at tt, best code within 0.4 / 2.6 / 2.8% of
        200 kHz (tt / slow / fast).
    * - DR-8
      - Weak-inversion gm2 gm3 falls at 125 C and a fixed G_A cannot damp the
@@ -95,7 +95,7 @@ and fast corners).
      - major
      - Shaper GBW >= 30 MHz with the FVF inside the loop; K slope.
      - centre_frequency row, 20 samples a corner
-     - Met: 163 to 228 kHz over the 60 samples.
+     - Met: 162 to 226 kHz over the 60 samples.
    * - DR-10
      - The multiplier's noise share is 1.5 to 1.7 fC, not 1.0 fC.
      - minor
@@ -152,6 +152,7 @@ covers it.
    * - R-6
      - Gm1 and Gm4 cannot be in strong inversion at slow, so the K slope is
        weaker than planned.
-     - Held. They sit in moderate inversion and K grows as ik^1.4 (design
-       notes 2.9). The f0 spread over corners is centred by R1.
-     - centre_frequency row at slow and fast
+     - Held, and handled. They sit in moderate inversion and K grows as
+       ik^1.4 (design notes 2.9). f0 is centred between the corners with R1
+       and Cf2.
+     - centre_frequency row: 162 to 226 kHz over 60 samples

@@ -67,20 +67,20 @@ are not met are listed in `signoff/pending` with their reasons.
 | row | limit | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
 | function_tt | 0.375 to 0.625 V/pC | 0.465 | | | run | met |
-| function | 0.375 to 0.625 V/pC | 0.465 | 0.376 | 0.593 | run | met |
-| centre_frequency | 160 to 240 kHz | 192 to 206 | 163 to 178 | 216 to 228 | ac | met |
-| tuning_low | ≤ 140 kHz | 117 | | | tune | met |
-| tuning_high | ≥ 280 kHz | 397 | | | tune | met |
-| tuning_best | ≤ 5 % | 0.164 | 2.02 | 3.4 | tune | met |
+| function | 0.375 to 0.625 V/pC | 0.465 | 0.376 | 0.606 | run | met |
+| centre_frequency | 160 to 240 kHz | 191 to 205 | 162 to 176 | 215 to 226 | ac | met |
+| tuning_low | ≤ 140 kHz | 116 | | | tune | met |
+| tuning_high | ≥ 280 kHz | 394 | | | tune | met |
+| tuning_best | ≤ 5 % | 0.449 | 2.61 | 2.76 | tune | met |
 | multiplier_q | ≥ 10  | 19.6 | 26.8 | 12.7 | ymult | met |
-| peak_gain | 0.375 to 0.625 V/pC | 0.501 | 0.427 | 0.613 | ac | met |
+| peak_gain | 0.375 to 0.625 V/pC | 0.503 | 0.429 | 0.616 | ac | met |
 | noise | ≤ 5 fC | 1.82 | 1.69 | 2.01 | noise | met |
 | wake_ready | ≤ 20 us | 16.4 | 16.4 | 16.4 | run | met |
-| wake_baseline | ≤ 5 mV | 42 | 94.1 | 160 | run | pending |
-| power_enabled | ≤ 2.5 mW | 1.82 | | | run | met |
-| current_disabled | ≤ 5 uA | | | 2.27 | run | met |
+| wake_baseline | ≤ 5 mV | 42.1 | 93 | 160 | run | pending |
+| power_enabled | ≤ 2.5 mW | 1.8 | | | run | met |
+| current_disabled | ≤ 5 uA | | | 2.28 | run | met |
 | csa_phase_margin | ≥ 50 deg | 58.1 | 80.5 | 53.5 | csa_loop | met |
-| shaper_phase_margin | ≥ 50 deg | 79.1 | 97.1 | 58.6 | shaper_loop | met |
+| shaper_phase_margin | ≥ 50 deg | 79.4 | 96 | 60.7 | shaper_loop | met |
 | buffer_phase_margin | ≥ 50 deg | 60 | 56.8 | 60.2 | buffer_loop | met |
 | model_centre_frequency | ≤ 5 % | not built | not built | not built | model | pending |
 | sequencer_bench | ≤ 0  | not built | | | seq_bench | pending |
@@ -90,7 +90,7 @@ are not met are listed in `signoff/pending` with their reasons.
 | multiplier_q_band | ≥ 20  | 60.1 | 78.4 | 40.4 | ymult | stretch, met |
 | headroom | ≥ 100 mV | | -6.72 | | headroom | pending |
 | csa_gain_200k | ≥ 250  | 483 | 467 | 463 | csa_loop | met |
-| output_rest | ≤ 20 mV | 0.412 to 6.17 | 1 to 8.52 | 0.0454 to 4.27 | ac | met |
+| output_rest | ≤ 20 mV | 0.413 to 6.17 | 1 to 8.53 | 0.0469 to 4.27 | ac | met |
 | inp_step | ≤ 1 mV | 3.15 | 6.97 | 18.6 | run | pending |
 | miller_swing | ≥ 200 mV | 684 | 589 | 959 | shaper_loop | met |
 | multiplier_tank | ≤ 5  | 4.24 | 5.97 | 3.07 | ymult | pending |
