@@ -32,7 +32,7 @@ transducer ─ inp ─► CSA ──── multiplier (Ceq) ──── R1 ─�
 ```
 
 While the channel is down and through the reset time, the transducer is held
-at the keep-alive voltage through 100 kOhm and kept off the amplifier input, so
+at VCM_CSA through 100 kOhm and kept off the amplifier input, so
 the amplifier wakes without disturbing the transducer's motional branch.
 
 ## 2 Ports
