@@ -15,6 +15,7 @@ Ven     en     0      {vdd}
 Vrst    rst    0      {vdd*rstv}
 
 .include $ROOT/benches/bias_nominal.spice
+.include $ROOT/spice/shaper.spice
 
 * ----------------------------------------------------------------------------
 * Transducer and test charge
@@ -36,7 +37,7 @@ Ctest_in ts1   xcsa.inx 1p
 * ----------------------------------------------------------------------------
 xcsa    inp    out    vcm_csa rst   ib_csa en     vdd    0      csa
 xmult   out    p2     vcm    bias_pre ik1 ik4 ib_mult en vdd 0 cmult_core
-xr1     p2     vcm    0      sky130_fd_pr__res_high_po w=1 l=56.6
+xr1     p2     vcm    0      sky130_fd_pr__res_high_po w=1 l={r1_length}
 
 * Test current into out. The feedback network sits inside the cell, so the
 * loop is not cut. Instead the loaded amplifier gain A = out/inx is taken

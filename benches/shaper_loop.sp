@@ -11,15 +11,16 @@ Vdd  vdd 0 {vdd}
 Ven  en  0 {vdd}
 
 .include $ROOT/benches/bias_nominal.spice
+.include $ROOT/spice/shaper.spice
 
 * ----------------------------------------------------------------------------
 * Shaper network
 * ----------------------------------------------------------------------------
 * The multiplier's port 1 sits on the CSA output, a low impedance at VCM.
 Xmult vcm  mult vcm bias_pre ik1 ik4 ib_mult en vdd 0 cmult_core
-Xr1   mult inn  0 sky130_fd_pr__res_high_po w=1 l=56.6
-Xrf2  out  inn  0 sky130_fd_pr__res_high_po w=1 l=596.1
-Xcf2  out  inn    sky130_fd_pr__cap_mim_m3_1 w=44.2 l=44.2
+Xr1   mult inn  0 sky130_fd_pr__res_high_po w=1 l={r1_length}
+Xrf2  out  inn  0 sky130_fd_pr__res_high_po w=1 l={rf2_length}
+Xcf2  out  inn    sky130_fd_pr__cap_mim_m3_1 w={cf2_side} l={cf2_side}
 Cadc  out  0 5p
 
 * Pulls the summing node to move the output for the swing sweep, zero in .ac

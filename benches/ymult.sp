@@ -16,7 +16,6 @@ Vport  vport 0     {vdd/2}
 * Control levels
 * ----------------------------------------------------------------------------
 Ven    en    0     {vdd}
-Vpre   pre   0     0
 
 * ----------------------------------------------------------------------------
 * Ports at VCM, AC drive on port 1 first
@@ -24,7 +23,7 @@ Vpre   pre   0     0
 Vp1    p1    vport dc 0 ac 1
 Vp2    p2    vport dc 0 ac 0
 
-xdut   p1 p2 vcm pre ik1 ik4 ib_mult en vdd 0 cmult_core
+xdut   p1 p2 vcm bias_pre ik1 ik4 ib_mult en vdd 0 cmult_core
 
 * The gyrator loop also has a DC state with nodes A and B at the rails,
 * which pre keeps the channel out of. The nodesets steer the bench clear of it.

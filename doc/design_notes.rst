@@ -233,7 +233,13 @@ entries say so.
    place of the multiplier. They now include the bias block and the
    multiplier itself, which is how 2.10 was found.
 
-6.3 Missing sequencer image is only a warning
+6.3 Loop benches with copied passives
+   The shaper and CSA loop benches carried their own copies of R1, Rf2 and
+   Cf2, and the Rf2 copy stayed at 194 kOhm after the design moved to
+   196 kOhm. The values are now global parameters in spice/shaper.spice,
+   which both benches include.
+
+6.4 Missing sequencer image is only a warning
    d_cosim that cannot open its image prints a warning and leaves its outputs
    low. The run bench measures the rise of ready, which then fails and voids
    the run.
