@@ -20,6 +20,12 @@ Vk3   k3   0 {vdd*(floor(code/8)%2)}
 Vrst  rst_in  0 0
 Vpre  pre_in  0 0
 Vfast fast_in 0 0
+Vazs  az_short_in  0 0
+Vazp  az_sample_in 0 0
+Vkeep ref_keep_in  0 0
+Vtch  ref_touch_in 0 0
+Vconn conn_in      0 {vdd}
 Vtest test 0 dc 0 ac 1
 
-Xrx test out iref en k0 k1 k2 k3 rst_in pre_in fast_in vdd 0 receiver
+Xrx test out iref en k0 k1 k2 k3 rst_in pre_in fast_in az_short_in
++   az_sample_in ref_keep_in ref_touch_in conn_in vdd 0 receiver

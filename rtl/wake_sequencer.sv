@@ -4,10 +4,11 @@
 `timescale 1ns / 1ps
 
 module wake_sequencer #(
-    parameter int AZ_START     = 6,
-    parameter int AZ_SAMPLE    = 15,
-    parameter int LAND_START   = 16,
-    parameter int TOUCH_START  = 22,
+    parameter int FAST_START   = 4,
+    parameter int AZ_START     = 10,
+    parameter int AZ_SAMPLE    = 18,
+    parameter int LAND_START   = 19,
+    parameter int TOUCH_START  = 24,
     parameter int CONNECT      = 30,
     parameter int FAST_END     = 42,
     parameter int RELEASE      = 45,
@@ -20,7 +21,6 @@ module wake_sequencer #(
     output logic fast,
     output logic az_short,
     output logic az_sample,
-    output logic ref_buf,
     output logic ref_keep,
     output logic ref_touch,
     output logic conn,
@@ -77,7 +77,6 @@ module wake_sequencer #(
             fast      <= 1'b0;
             az_short  <= 1'b0;
             az_sample <= 1'b0;
-            ref_buf   <= 1'b1;
             ref_keep  <= 1'b0;
             ref_touch <= 1'b0;
             conn      <= 1'b0;
@@ -86,10 +85,9 @@ module wake_sequencer #(
             rst       <= (next < WIDTH'(AZ_START)) ||
                          (next >= WIDTH'(LAND_START) && next < WIDTH'(RELEASE));
             pre       <= next < WIDTH'(LAND_START);
-            fast      <= next >= WIDTH'(LAND_START) && next < WIDTH'(FAST_END);
+            fast      <= next >= WIDTH'(FAST_START) && next < WIDTH'(FAST_END);
             az_short  <= next >= WIDTH'(AZ_START) && next < WIDTH'(LAND_START);
             az_sample <= next >= WIDTH'(AZ_START) && next < WIDTH'(AZ_SAMPLE);
-            ref_buf   <= next < WIDTH'(LAND_START);
             ref_keep  <= next >= WIDTH'(LAND_START) && next < WIDTH'(TOUCH_START);
             ref_touch <= next >= WIDTH'(TOUCH_START) && next < WIDTH'(CONNECT);
             conn      <= next >= WIDTH'(CONNECT);

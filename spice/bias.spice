@@ -10,8 +10,6 @@
 * minimum-size logic, loads are a few switch gates
 Xinv_en_n   enb  en  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 Xinv_en_p   enb  en  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-Xinv_pre_n  preb pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-Xinv_pre_p  preb pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 Xinv_k1_n   k1b  k1  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 Xinv_k1_p   k1b  k1  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 Xinv_k3_n   k3b  k3  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -82,34 +80,33 @@ Xpd_node_d  node_d  en  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.
 * ----------------------------------------------------------------------------
 * Keep-alive reference
 * ----------------------------------------------------------------------------
-* Always on. It holds VCM_CSA and the transducer while the channel is down,
-* and the VCM buffer copies it while up, so the input node sees only the
-* buffer and CSA offsets at enable.
-Xkeep_top   vdd     vhold vss sky130_fd_pr__res_xhigh_po w=0.35 l=540 $ 4 MOhm, 0.23 uA at 1.8 V
-Xkeep_bot   vhold   vss   vss sky130_fd_pr__res_xhigh_po w=0.35 l=540 $ 4 MOhm
-Xhold_cap   vhold   vss   sky130_fd_pr__cap_mim_m3_1 w=122 l=122 $ 30 pF, takes the buffer's gate charge at enable
+* Always on. VCM_CSA holds the transducer while the channel is down and in
+* reset, and carries nothing else that moves at enable.
+Xkeep_top   vdd     vcm_csa vss sky130_fd_pr__res_xhigh_po w=0.35 l=540 $ 4 MOhm, 0.23 uA at 1.8 V
+Xkeep_bot   vcm_csa vss     vss sky130_fd_pr__res_xhigh_po w=0.35 l=540 $ 4 MOhm
+Xkeep_cap   vcm_csa vss     sky130_fd_pr__cap_mim_m3_1 w=173 l=173 $ 60 pF, takes the first landing of Cref
+
+* The buffer takes its input from its own divider, on only while enabled. Its
+* pair draws gate charge as it turns on, and this divider clears the kick
+* within 2 us instead of leaving VCM to recover with the keep-alive. While
+* down, vka is parked on VCM_CSA, so it starts near its final level.
+Xka_swp     ka_top  enb     vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ long, a short one leaks 100 nA at 125 C
+Xka_top     ka_top  vka     vss sky130_fd_pr__res_high_po w=1 l=550 $ 180 kOhm, 5 uA enabled
+Xka_bot     vka     ka_sw   vss sky130_fd_pr__res_high_po w=1 l=550 $ 180 kOhm
+Xka_sw      ka_sw   en      vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ long for leakage, 2 kOhm
+Xka_cap     vka     vss     sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, 0.45 us
+Xka_park    vka     enb     vcm_csa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum, little charge on VCM_CSA
 
 * ----------------------------------------------------------------------------
 * VCM buffer
 * ----------------------------------------------------------------------------
 * Unity-gain five-transistor OTA. A large pair and long loads keep its
-* random offset low, because the offset appears at the input at enable.
+* random offset low, because the first landing divides it only by 7.
 Xbuf_tail   btail   iref    vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.6 pd=64.6 $ 20 uA, sinks the precharge kicks
-Xbuf_in_p   bmir    vhold   btail vss sky130_fd_pr__nfet_01v8_lvt w=100 l=2 as=29 ad=29 ps=200.6 pd=200.6 $ 200 um2, weak inversion
+Xbuf_in_p   bmir    vka     btail vss sky130_fd_pr__nfet_01v8_lvt w=100 l=2 as=29 ad=29 ps=200.6 pd=200.6 $ 200 um2, weak inversion
 Xbuf_in_n   vcm     vcm     btail vss sky130_fd_pr__nfet_01v8_lvt w=100 l=2 as=29 ad=29 ps=200.6 pd=200.6 $ matched
 Xbuf_ld_d   bmir    bmir    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ lvt keeps the pair drains near 1 V, long for low gm
 Xbuf_ld_o   vcm     bmir    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched
 Xvcm_cap    vcm     vss     sky130_fd_pr__cap_mim_m3_1 w=173 l=173 $ 60 pF, the multiplier uses VCM as its reference and needs it stiff at its 5 MHz node-A tank
-
-
-* ----------------------------------------------------------------------------
-* VCM_CSA filter
-* ----------------------------------------------------------------------------
-Xcsa_filt_r vcm     vcm_csa vss sky130_fd_pr__res_xhigh_po w=0.35 l=540 $ 4 MOhm, 1.3 kHz with 30 pF
-Xcsa_byp_n  vcm     pre  vcm_csa vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ bypass while pre is asserted, so the
-Xcsa_byp_p  vcm     preb vcm_csa vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.6 pd=16.6 $ buffer absorbs the CSA wake-up kicks
-Xcsa_cap    vcm_csa vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122 $ 30 pF
-Xdown_n     vhold   enb  vcm_csa vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ ties VCM_CSA to the keep-alive
-Xdown_p     vhold   en   vcm_csa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ while down
 
 .ends bias

@@ -2,21 +2,32 @@
 * csa.spice  --  folded-cascode charge amplifier
 * ============================================================================
 
-.subckt csa inp out vref rst ib en vdd vss
+.subckt csa inp out vcm vcm_csa rst conn conn_b az_sample short_b buf_b keep_b
++ touch_b ib en vdd vss
 
 * ----------------------------------------------------------------------------
 * Control inverters
 * ----------------------------------------------------------------------------
 xmie_p  en_b  en    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15  as=0.58  ad=0.58  ps=4.58   pd=4.58   $ logic, fan-out of four gates
 xmie_n  en_b  en    vss  vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  as=0.29  ad=0.29  ps=2.58   pd=2.58   $ logic
-xmir_p  rst_b rst   vdd  vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15  as=0.58  ad=0.58  ps=4.58   pd=4.58   $ logic
-xmir_n  rst_b rst   vss  vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  as=0.29  ad=0.29  ps=2.58   pd=2.58   $ logic
-xmhd_pa hold  en    vdd  vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15  as=0.29  ad=0.29  ps=2.58   pd=2.58   $ hold = not (en and not rst)
-xmhd_pb hold  rst_b vdd  vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15  as=0.29  ad=0.29  ps=2.58   pd=2.58   $ logic
-xmhd_na hold  en    hn   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  as=0.29  ad=0.29  ps=2.58   pd=2.58   $ logic
-xmhd_nb hn    rst_b vss  vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  as=0.29  ad=0.29  ps=2.58   pd=2.58   $ logic
-xmhi_p  hold_b hold vdd  vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15  as=0.58  ad=0.58  ps=4.58   pd=4.58   $ logic, drives the switch gates
-xmhi_n  hold_b hold vss  vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  as=0.29  ad=0.29  ps=2.58   pd=2.58   $ logic
+
+* reset switch on for rst and en, so the output is off inx while down
+xmir_pa rst_b rst   vdd  vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15  as=0.29  ad=0.29  ps=2.58   pd=2.58   $ nand of rst and en
+xmir_pb rst_b en    vdd  vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15  as=0.29  ad=0.29  ps=2.58   pd=2.58   $ logic
+xmir_na rst_b rst   rn   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  as=0.29  ad=0.29  ps=2.58   pd=2.58   $ logic
+xmir_nb rn    en    vss  vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  as=0.29  ad=0.29  ps=2.58   pd=2.58   $ logic
+xmiri_p rst_on rst_b vdd vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15  as=0.58  ad=0.58  ps=4.58   pd=4.58   $ logic
+xmiri_n rst_on rst_b vss vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  as=0.29  ad=0.29  ps=2.58   pd=2.58   $ logic
+xmis_p  azs_b az_sample vdd vdd sky130_fd_pr__pfet_01v8  w=1     l=0.15  as=0.29  ad=0.29  ps=2.58   pd=2.58   $ logic
+xmis_n  azs_b az_sample vss vss sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  as=0.145 ad=0.145 ps=1.58   pd=1.58   $ logic
+
+* stand = rst and not conn, so the stand-in is out during auto-zero
+xmst_pa stand_b rst   vdd  vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15  as=0.29  ad=0.29  ps=2.58   pd=2.58   $ nand of rst and conn_b
+xmst_pb stand_b conn_b vdd vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15  as=0.29  ad=0.29  ps=2.58   pd=2.58   $ logic
+xmst_na stand_b rst  sn    vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  as=0.29  ad=0.29  ps=2.58   pd=2.58   $ logic
+xmst_nb sn    conn_b vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  as=0.29  ad=0.29  ps=2.58   pd=2.58   $ logic
+xmsi_p  stand stand_b vdd  vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15  as=0.58  ad=0.58  ps=4.58   pd=4.58   $ logic, drives the stand-in gates
+xmsi_n  stand stand_b vss  vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  as=0.29  ad=0.29  ps=2.58   pd=2.58   $ logic
 
 * ----------------------------------------------------------------------------
 * Bias
@@ -39,6 +50,12 @@ xmb10   ntail ntail vss  vss  sky130_fd_pr__nfet_01v8     w=4     l=1     as=1.1
 xm1a    fa    vref  tail vss  sky130_fd_pr__nfet_01v8_lvt w=560   l=1.4   as=162.4 ad=162.4 ps=1120.58 pd=1120.58 $ 784 um2 for 0.3 mV offset, weak inversion
 xm1b    fb    inx   tail vss  sky130_fd_pr__nfet_01v8_lvt w=560   l=1.4   as=162.4 ad=162.4 ps=1120.58 pd=1120.58 $ 784 um2 for 0.3 mV offset, weak inversion
 xmt     tail  ntail vss  vss  sky130_fd_pr__nfet_01v8     w=120   l=1     as=34.8  ad=34.8  ps=240.58 pd=240.58 $ 300 uA, wide for low vdsat at slow
+
+* auxiliary pair, one twentieth of the main pair, nulls the offset from Caz.
+* Its reference is vcm, which holds still while vref lands after auto-zero.
+xm8a    fa    vcm   atail vss sky130_fd_pr__nfet_01v8_lvt w=28    l=1.4   as=8.12  ad=8.12  ps=56.58  pd=56.58  $ 1/20 of the main pair
+xm8b    fb    caz   atail vss sky130_fd_pr__nfet_01v8_lvt w=28    l=1.4   as=8.12  ad=8.12  ps=56.58  pd=56.58  $ 1/20 of the main pair
+xmta    atail ntail vss  vss  sky130_fd_pr__nfet_01v8     w=6     l=1     as=1.74  ad=1.74  ps=12.58  pd=12.58  $ 15 uA
 
 * ----------------------------------------------------------------------------
 * Folded cascode
@@ -63,9 +80,13 @@ xm7     out   nf    vss  vss  sky130_fd_pr__nfet_01v8     w=20    l=1     as=5.8
 * Feedback and reset
 * ----------------------------------------------------------------------------
 xcf     out   inx   sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6                                                     $ Cf 10 pF
-xrf     out   inx   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=272                                                 $ Rf 2 MOhm, corner 8 kHz
+xrf     out   rfx   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=272                                                 $ Rf 2 MOhm, corner 8 kHz
+* While down, Rf and the reset path are opened, so the leakage that pulls
+* the idle output down does not reach inx and vref.
+xmf_n   rfx   en    inx  vss  sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15  as=0.29  ad=0.29  ps=2.58   pd=2.58   $ small, for leakage on inx
+xmf_p   rfx   en_b  inx  vdd  sky130_fd_pr__pfet_01v8     w=1.5   l=0.15  as=0.435 ad=0.435 ps=3.58   pd=3.58   $ small
 xrr     out   rr    vss  sky130_fd_pr__res_high_po  w=0.35 l=22                                                  $ 23 kOhm reset path, lead zero below 700 kHz
-xmr_n   rr    rst   inx  vss  sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15  as=0.58  ad=0.58  ps=4.58   pd=4.58   $ lvt for drive at 0.81 V, slow
+xmr_n   rr    rst_on inx  vss  sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15  as=0.58  ad=0.58  ps=4.58   pd=4.58   $ lvt for drive at 0.81 V, slow
 xmr_p   rr    rst_b inx  vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15  as=1.16  ad=1.16  ps=8.58   pd=8.58   $ under 1 kOhm with the nfet
 
 * ----------------------------------------------------------------------------
@@ -80,24 +101,42 @@ xmd3    pb    en    vdd  vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15  as=0.2
 xmd4    vcp   en    vdd  vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15  as=0.29  ad=0.29  ps=2.58   pd=2.58   $ clamp
 
 * ----------------------------------------------------------------------------
+* Reference
+* ----------------------------------------------------------------------------
+* vref is driven by the VCM buffer while the bias starts, then landed on
+* VCM_CSA and on inp, then left on Cref. The switch wells sit on vref, so
+* their junctions carry no voltage.
+xsw_buf   vref buf_b   vcm     vref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ settles 10 pF within 0.5 us at slow
+xsw_keep  vref keep_b  vcm_csa vref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ small, for its charge on Cref
+xsw_touch vref touch_b inp     vref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ small, for its charge on Cref
+xcref     vref vss sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6 $ Cref 10 pF
+xrtie     vref vcm_csa vss sky130_fd_pr__res_xhigh_po w=0.35 l=2720 $ 20 MOhm tie, 0.46 fC of noise with Cref
+
+* ----------------------------------------------------------------------------
+* Auto-zero
+* ----------------------------------------------------------------------------
+* inx is shorted to vref while down and during auto-zero. The short also
+* holds inx at the level of inp, so the isolation switch sees no voltage.
+xsw_short inx  short_b vref    vref sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ 2 kOhm at slow, so Cf does not slow the auto-zero
+xsw_az_n  out  az_sample caz   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum, 0.1 mV on Caz
+xsw_az_p  out  azs_b   caz     vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
+xcaz      caz  vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ Caz 4 pF, droop under 3 V/s at 125 C
+
+* ----------------------------------------------------------------------------
 * Input hold and isolation
 * ----------------------------------------------------------------------------
-* While down and through the reset time the transducer is held at vref,
-* slowly, and kept off the amplifier input, so the amplifier wakes without
-* moving it.
-* At the end of reset the input connects to a virtual ground that differs
-* from vref only by the offset.
-xmh_n   inp   hold   hr   vss sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15  as=0.58  ad=0.58  ps=4.58   pd=4.58   $ hold, on while down and in reset
-xmh_p   inp   hold_b hr   vdd sky130_fd_pr__pfet_01v8     w=4     l=0.15  as=1.16  ad=1.16  ps=8.58   pd=8.58   $ hold
-xrh     hr    vref  vss  sky130_fd_pr__res_high_po  w=0.35 l=100                                                 $ 100 kOhm, 20 us with C0 keeps fast vref kicks off the transducer
-xmi_n   inp   hold_b inx  vss sky130_fd_pr__nfet_01v8_lvt w=80    l=0.15  as=23.2  ad=23.2  ps=160.58 pd=160.58 $ isolation, under 40 Ohm, so C0 still sets the feedback at 30 MHz
-xmi_p   inp   hold   inx  vdd sky130_fd_pr__pfet_01v8     w=160   l=0.15  as=46.4  ad=46.4  ps=320.58 pd=320.58 $ isolation
-
-* The transducer normally sets the feedback factor near 1/21. While it is
-* held off, a capacitor of about half its size takes its place, so the reset
-* loop keeps its phase margin.
-xmd_n   inx   hold   cdum vss sky130_fd_pr__nfet_01v8_lvt w=80    l=0.15  as=23.2  ad=23.2  ps=160.58 pd=160.58 $ stand-in switch, low Ron up to 30 MHz
-xmd_p   inx   hold_b cdum vdd sky130_fd_pr__pfet_01v8     w=160   l=0.15  as=46.4  ad=46.4  ps=320.58 pd=320.58 $ stand-in switch
+* Until the connection the transducer is held at VCM_CSA and kept off the
+* amplifier. It joins inx inside reset, and the stand-in leaves at the same
+* time. The stand-in is also out during auto-zero, where it would slow the
+* input short. The isolation and stand-in switches pair an NMOS with a PMOS whose
+* junction leakage into the node cancels most of the NMOS leakage out of it.
+xmh_n   inp   conn_b hr   vss sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15  as=0.29  ad=0.29  ps=2.58   pd=2.58   $ hold, small for leakage
+xmh_p   inp   conn   hr   vdd sky130_fd_pr__pfet_01v8     w=1.5   l=0.15  as=0.435 ad=0.435 ps=3.58   pd=3.58   $ hold
+xrh     hr    vcm_csa vss sky130_fd_pr__res_high_po  w=0.35 l=100                                                 $ 100 kOhm, 20 us with C0
+xmi_n   inp   conn   inx  vss sky130_fd_pr__nfet_01v8_lvt w=60    l=0.15  as=17.4  ad=17.4  ps=120.58 pd=120.58 $ isolation, 35 Ohm at slow
+xmi_p   inp   conn_b inx  vdd sky130_fd_pr__pfet_01v8     w=86    l=0.15  as=24.9  ad=24.9  ps=172.58 pd=172.58 $ leakage 1.44 times the NMOS
+xmd_n   inx   stand  cdum vss sky130_fd_pr__nfet_01v8_lvt w=60    l=0.15  as=17.4  ad=17.4  ps=120.58 pd=120.58 $ stand-in switch
+xmd_p   inx   stand_b cdum vdd sky130_fd_pr__pfet_01v8     w=86    l=0.15  as=24.9  ad=24.9  ps=172.58 pd=172.58 $ stand-in switch
 xccd    cdum  vss   sky130_fd_pr__cap_mim_m3_1 w=212 l=212                                                     $ 90 pF, stands for C0 while held
 
 * ----------------------------------------------------------------------------
@@ -105,6 +144,7 @@ xccd    cdum  vss   sky130_fd_pr__cap_mim_m3_1 w=212 l=212                      
 * ----------------------------------------------------------------------------
 cw1     inp   vss   200f  $ estimated wire load
 cw6     inx   vss   100f  $ estimated wire load
+cw7     vref  vss   100f  $ estimated wire load
 cw2     hz    vss   50f   $ estimated wire load
 cw3     out   vss   150f  $ estimated wire load
 cw4     fa    vss   50f   $ estimated wire load

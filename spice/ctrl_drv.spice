@@ -1,8 +1,13 @@
 * ============================================================================
 * ctrl_drv.spice  --  sequencer output drivers
 * ============================================================================
-.subckt ctrl_drv rst_in pre_in fast_in rst pre fast vdd vss
+.subckt ctrl_drv rst_in pre_in fast_in az_short_in az_sample_in ref_keep_in
++ ref_touch_in conn_in en rst pre fast az_sample short_b buf_b keep_b touch_b
++ conn conn_b vdd vss
 
+* ----------------------------------------------------------------------------
+* Buffered controls
+* ----------------------------------------------------------------------------
 * rst
 Xrst_1n  rst_b rst_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ first stage, light load on the logic
 Xrst_1p  rst_b rst_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
@@ -20,5 +25,50 @@ Xfast_1n fast_b fast_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad
 Xfast_1p fast_b fast_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 Xfast_2n fast   fast_b  vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ drives the servo mode switches
 Xfast_2p fast   fast_b  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* az_sample
+Xazs_1n  azs_b az_sample_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+Xazs_1p  azs_b az_sample_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+Xazs_2n  az_sample azs_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ one minimum switch and its inverter
+Xazs_2p  az_sample azs_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+
+* conn, both phases for the isolation and stand-in switches
+Xconn_1n conn_b conn_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+Xconn_1p conn_b conn_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+Xconn_2n conn   conn_b  vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 150 fF of switch gates
+Xconn_2p conn   conn_b  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* ----------------------------------------------------------------------------
+* Reference switch gates, active low
+* ----------------------------------------------------------------------------
+* The buffer switch and the input short follow en itself as well as the
+* sequencer, because the bias starts on en before the synchroniser has seen
+* it. While down, vref floats on Cref and inx is shorted to it.
+Xen_n    en_b  en     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+Xen_p    en_b  en     vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+
+* buf_b = not (en and not (ref_keep or ref_touch or conn))
+Xfree_na free ref_keep_in  vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+Xfree_nb free ref_touch_in vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+Xfree_nc free conn_in      vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+Xfree_pa free ref_keep_in  free_x vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 as=0.73 ad=0.73 ps=5.62 pd=5.62 $ stacked three of the nor
+Xfree_pb free_x ref_touch_in free_y vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 as=0.73 ad=0.73 ps=5.62 pd=5.62
+Xfree_pc free_y conn_in    vdd    vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 as=0.73 ad=0.73 ps=5.62 pd=5.62
+Xbuf_na  buf_b free   buf_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ stacked pair of the nand
+Xbuf_nb  buf_x en     vss   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+Xbuf_pa  buf_b free   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+Xbuf_pb  buf_b en     vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+
+* short_b = not (az_short or not en)
+Xsh_na   short_b az_short_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+Xsh_nb   short_b en_b        vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+Xsh_pa   short_b az_short_in sh_x vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94 $ stacked pair of the nor
+Xsh_pb   sh_x    en_b        vdd  vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94
+
+* keep_b, touch_b
+Xkeep_n  keep_b  ref_keep_in  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+Xkeep_p  keep_b  ref_keep_in  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+Xtouch_n touch_b ref_touch_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+Xtouch_p touch_b ref_touch_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 
 .ends ctrl_drv
