@@ -8,7 +8,7 @@ BUILD    := build
 
 TYPICAL_BENCHES := ac tune noise run headroom ymult csa_loop shaper_loop buffer_loop
 
-.PHONY: all rtl typical crossings test signoff check clean
+.PHONY: all rtl typical crossings seq-leakage test signoff check clean
 
 all: typical
 
@@ -51,6 +51,20 @@ crossings: rtl
 	    done; \
 	done; \
 	exit $$status
+
+# ----------------------------------------------------------------------------
+# Sequencer leakage from Liberty, outside CI
+# ----------------------------------------------------------------------------
+# The hottest Liberty corner is 100 C. The kit's off-current slope from 100 C
+# to 125 C takes the figure to the disabled-current row's temperature.
+HOT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib
+
+seq-leakage:
+	@mkdir -p $(BUILD)/flow
+	HOT_LIB=$(HOT_LIB) yosys -q -c flow/seq_synth.tcl -l $(BUILD)/flow/seq_synth.log
+	@grep -E '^ +[0-9.]+ +[0-9.]+ +(cells|sky130_)' $(BUILD)/flow/seq_synth.log
+	HOT_LIB=$(HOT_LIB) sta -no_init -exit flow/seq_power.tcl
+	ngspice -b flow/leak_slope.sp | grep slope
 
 # ----------------------------------------------------------------------------
 # Checks
