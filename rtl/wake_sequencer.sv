@@ -4,41 +4,30 @@
 `timescale 1ns / 1ps
 
 module wake_sequencer #(
-    parameter int AZ_START     = 6,
-    parameter int AZ_SAMPLE    = 15,
-    parameter int LAND_START   = 16,
-    parameter int TOUCH_START  = 22,
-    parameter int CONNECT      = 30,
-    parameter int FAST_END     = 42,
-    parameter int RELEASE      = 45,
-    parameter int READY        = 72
+    parameter int HOLD_CYCLES    = 24,
+    parameter int ACQUIRE_CYCLES = 16,
+    parameter int SETTLE_CYCLES  = 24
 ) (
     input  logic clk,
     input  logic en,
     output logic rst,
     output logic pre,
     output logic fast,
-    output logic az_short,
-    output logic az_sample,
-    output logic ref_buf,
-    output logic ref_keep,
-    output logic ref_touch,
-    output logic conn,
     output logic ready
 );
 
-    localparam int WIDTH = $clog2(READY + 1);
+    localparam int RELEASE_COUNT = HOLD_CYCLES;
+    localparam int SLOW_COUNT    = HOLD_CYCLES + ACQUIRE_CYCLES;
+    localparam int READY_COUNT   = HOLD_CYCLES + ACQUIRE_CYCLES + SETTLE_CYCLES;
+    localparam int WIDTH         = $clog2(READY_COUNT + 1);
 
     logic             sync_first;
     logic             sync_second;
-    logic             gate_open;
-    logic             gated_clk;
     logic [WIDTH-1:0] count;
-    logic [WIDTH-1:0] next;
 
     // enable synchroniser
-    // The only flops on the free-running clock. en is the asynchronous clear
-    // of every flop, so dropping en returns every control to its down state.
+    // en is the asynchronous clear of every flop, so dropping en reasserts rst, pre and fast
+    // at once. Its release reaches the counter only through the two synchroniser stages.
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
             sync_first  <= 1'b0;
@@ -49,51 +38,26 @@ module wake_sequencer #(
         end
     end
 
-    // clock gate
-    // Latch open while clk is low, so gated_clk has no partial pulses. The
-    // phase flops stop once ready is reached, and never run while down.
-    always_latch begin
-        if (!clk)
-            gate_open = sync_second && (count != WIDTH'(READY));
-    end
-
-    assign gated_clk = clk & gate_open;
-
     // phase counter
-    assign next = count + 1'b1;
-
-    always_ff @(posedge gated_clk or negedge en) begin
+    always_ff @(posedge clk or negedge en) begin
         if (!en)
             count <= '0;
-        else
-            count <= next;
+        else if (sync_second && count != WIDTH'(READY_COUNT))
+            count <= count + 1'b1;
     end
 
-    // registered controls
-    always_ff @(posedge gated_clk or negedge en) begin
+    // registered outputs
+    always_ff @(posedge clk or negedge en) begin
         if (!en) begin
-            rst       <= 1'b1;
-            pre       <= 1'b1;
-            fast      <= 1'b0;
-            az_short  <= 1'b0;
-            az_sample <= 1'b0;
-            ref_buf   <= 1'b1;
-            ref_keep  <= 1'b0;
-            ref_touch <= 1'b0;
-            conn      <= 1'b0;
-            ready     <= 1'b0;
+            rst   <= 1'b1;
+            pre   <= 1'b1;
+            fast  <= 1'b1;
+            ready <= 1'b0;
         end else begin
-            rst       <= (next < WIDTH'(AZ_START)) ||
-                         (next >= WIDTH'(LAND_START) && next < WIDTH'(RELEASE));
-            pre       <= next < WIDTH'(LAND_START);
-            fast      <= next >= WIDTH'(LAND_START) && next < WIDTH'(FAST_END);
-            az_short  <= next >= WIDTH'(AZ_START) && next < WIDTH'(LAND_START);
-            az_sample <= next >= WIDTH'(AZ_START) && next < WIDTH'(AZ_SAMPLE);
-            ref_buf   <= next < WIDTH'(LAND_START);
-            ref_keep  <= next >= WIDTH'(LAND_START) && next < WIDTH'(TOUCH_START);
-            ref_touch <= next >= WIDTH'(TOUCH_START) && next < WIDTH'(CONNECT);
-            conn      <= next >= WIDTH'(CONNECT);
-            ready     <= next >= WIDTH'(READY);
+            rst   <= !(sync_second && count >= WIDTH'(RELEASE_COUNT - 1));
+            pre   <= !(sync_second && count >= WIDTH'(RELEASE_COUNT - 1));
+            fast  <= !(sync_second && count >= WIDTH'(SLOW_COUNT - 1));
+            ready <= sync_second && count >= WIDTH'(READY_COUNT - 1);
         end
     end
 
