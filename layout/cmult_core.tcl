@@ -31,8 +31,8 @@ set devices {
     MRC3B   plvt    6      1     1   1      pb     pc     cr3
     MRP3A   plvt    8      20    1   1      cr3    pb     vdd
     MRP3B   plvt    8      20    1   1      cr3    pb     vdd
-    MK4     nfet    80     4     8   1      ik4    ik4    vss
-    MRT4    nfet    60     4     6   1      tr4    ik4    vss
+    MK4     nfet    80     4     5   1      ik4    ik4    vss
+    MRT4    nfet    60     4     4   1      tr4    ik4    vss
     MRA4    nlvt    16     1.6   2   1      pk4    vcm    tr4
     MRB4    nlvt    16     1.6   2   1      pk4    vcm    tr4
     MRP4    plvt    16     9     2   1      pk4    pk4    vdd
@@ -58,7 +58,7 @@ set devices {
     MXC     pfet    1      0.15  1   1      pc     en     vdd
     MXP1    pfet    1      0.15  1   1      pk1    en     vdd
     MXP4    pfet    1      0.15  1   1      pk4    en     vdd
-    MT1     nfet    120    4     6   2      t1     ik1    vss
+    MT1     nfet    120    4     4   2      t1     ik1    vss
     M1A     nlvt    16     0.75  1   2      x1a    p1     t1
     MM1     nlvt    8      0.5   1   1      vdd    vcn    x1a
     M1B     nlvt    16     0.75  1   2      x1     p2     t1
@@ -95,7 +95,7 @@ set devices {
     MAA     nlvt    2      2     1   1      na     na     ta
     MAB     nlvt    2      2     1   1      vdd    vcm    ta
     MPA     plvt    0.6    4     1   1      na     pb2    vdd
-    MT4     nfet    120    4     6   2      t4     ik4    vss
+    MT4     nfet    120    4     4   2      t4     ik4    vss
     M4A     nlvt    16     1.6   1   2      x4a    na     t4
     M4B     nlvt    16     1.6   1   2      x4b    vcm    t4
     MN4A    nlvt    10     0.5   1   1      p1     vcn    x4a
@@ -112,14 +112,15 @@ set devices {
 # A unit is NAME.k, a dummy is dummy/NAME (one unit of NAME, every terminal
 # on the body net).
 set rows {
-    nmos {MB0 MB3 MVD MVR MVT MRT3 MRA3 MRB3 MRN3A MRN3B MRT2 MRA2 MRB2 MRM2 MRN2 MTA}
+    nmos {MB0 MB3 MVD MVR MVT MRT3 MRA3 MRB3 MRN3A MRN3B MRT2 MRA2 MRB2 MRM2 MRN2 MTA MIE2 MIP2}
     nmos {MK1 MRT1 MRA1 MRM1 MRB1 MRN1 MK4 MRT4 MRA4 MRB4}
     nmos {MT1.1 MT4.1 MT4.2 MT1.2 MT2 MT3}
-    nmos {dummy/M1A M1A.1 M4A.1 M1B.1 M4B.1 M4B.2 M1B.2 M4A.2 M1A.2 dummy/M1A}
-    nmos {dummy/M2A M2A.1 M3A.1 M2B.1 M3B.1 M3B.2 M2B.2 M3A.2 M2A.2 dummy/M2A}
-    nmos {MM1 MN1 MN4A MN4B MM2 MN2 MM3 MN3 MAA MAB MIE2 MIP2 MXB MX1 MX4 MXN MSB1}
-    pmos {MP1A MP1B MP1C MP2A MP2B MP2C MP2D MP2E MP4A MP4B MP2F MP2G MP2H MP2I MP2J MP1D MP1E MP1F MPA}
-    pmos {MC3 MP3 MRC3A MRC3B MRP3A MRP3B MRP4 MRP1 MRP2 MIE1 MIP1 MB4 MVP MXP MXQ MXC MXP1 MXP4 MSB2}
+    nmos {dummy/M1A M1A.1 M4A.1 M1B.1 M4B.1 M4B.2 M1B.2 M4A.2 M1A.2 dummy/M1A
+          dummy/M2A M2A.1 M3A.1 M2B.1 M3B.1 M3B.2 M2B.2 M3A.2 M2A.2 dummy/M2A}
+    nmos {MM1 MN1 MN4A MN4B MM2 MN2 MM3 MN3 MAA MAB MXB MX1 MX4 MXN MSB1}
+    pmos {MP1A MP1B MP1C MP2A MP2B MP2C MP2D MP2E MP2F MP2G MP2H MP2I MP2J MP1D MP1E MP1F MPA}
+    pmos {MP4A MP4B MC3 MP3 MRP4}
+    pmos {MRC3A MRC3B MRP3A MRP3B MRP1 MRP2 MIE1 MIP1 MB4 MVP MXP MXQ MXC MXP1 MXP4 MSB2}
 }
 
 # ----------------------------------------------------------------------------
@@ -140,10 +141,12 @@ set models {
 # ----------------------------------------------------------------------------
 # Geometry, um
 # ----------------------------------------------------------------------------
-set column_pitch 1.0
+set column_pitch 0.8
 set slot_gap     0.6
-set track_pitch  0.8
+set track_pitch  0.7
 set spine_pitch  1.0
+set sensitive    {na nb p1 p2}
+set sensitive_gap 1.0
 set build        build/layout
 
 # ----------------------------------------------------------------------------
@@ -189,6 +192,25 @@ proc via2 {x y} {
 proc via3 {x y} {
     square $x $y 0.32
     sky130::via3_draw
+}
+
+# Tracks and spines side by side couple, so the high-impedance nodes and the
+# ports are given extra space from their neighbours.
+proc spread {nets start pitch} {
+    global sensitive sensitive_gap
+    set positions [dict create]
+    set at $start
+    set previous 0
+    foreach net $nets {
+        set quiet [expr {$net in $sensitive}]
+        if {($quiet || $previous) && [dict size $positions] > 0} {
+            set at [expr {$at + $sensitive_gap}]
+        }
+        dict set positions $net $at
+        set at [expr {$at + $pitch}]
+        set previous $quiet
+    }
+    return [list $positions $at]
 }
 
 # ----------------------------------------------------------------------------
@@ -389,18 +411,14 @@ foreach {kind tokens} $rows {
         set x [expr {$x + 3 * $column_pitch + ($bx2 - $bx1) + $slot_gap}]
     }
 
+    puts "row $row_index: [format %.1f [expr {$x - $x_start}]] um wide, [format %.1f [expr {$row_top - $y0}]] um high"
     if {$kind eq "pmos"} {
         rect [expr {$tap_x1 - 0.2}] [expr {$y0 - 0.15}] [expr {$tap_x2 + 0.2}] [expr {$row_top + 0.4}] nwell
     }
 
     # channel
     set nets [lsort -unique [lmap d $drops {lindex $d 0}]]
-    set base [expr {$row_top + 1.0}]
-    set tracks [dict create]
-    foreach net $nets {
-        dict set tracks $net $base
-        set base [expr {$base + $track_pitch}]
-    }
+    lassign [spread $nets [expr {$row_top + 1.0}] $track_pitch] tracks base
     lappend channels [dict create tracks $tracks drops $drops]
     set y [expr {$base + 0.6}]
     incr row_index
@@ -469,12 +487,8 @@ foreach r [dict get $cap_rects metal4] {
     via3 $sx [expr {$sy + 1.0}]
     lappend cap_drops [list $net $sx [expr {$sy + 1.0}]]
 }
-set cap_tracks [dict create]
-set base [expr {$cap_oy + $cap_y2 + 2.5}]
-foreach net [lsort -unique [lmap d $cap_drops {lindex $d 0}]] {
-    dict set cap_tracks $net $base
-    set base [expr {$base + $track_pitch}]
-}
+lassign [spread [lsort -unique [lmap d $cap_drops {lindex $d 0}]] \
+    [expr {$cap_oy + $cap_y2 + 2.5}] $track_pitch] cap_tracks base
 if {$base > $ring_y1 - 0.5} {error "C1 channel runs into the ring"}
 set channels [linsert $channels 0 [dict create tracks $cap_tracks drops $cap_drops]]
 
@@ -491,12 +505,7 @@ foreach channel $channels {
 foreach net [concat vss [lsort [dict keys $net_count]]] {
     if {[dict get $net_count $net] > 1 && $net ni $spine_nets} {lappend spine_nets $net}
 }
-set spine_x [dict create]
-set x [expr {$ring_x2 + 2.0}]
-foreach net $spine_nets {
-    dict set spine_x $net $x
-    set x [expr {$x + $spine_pitch}]
-}
+lassign [spread $spine_nets [expr {$ring_x2 + 2.0}] $spine_pitch] spine_x
 
 set spine_y [dict create]
 set labelled [dict create]
