@@ -30,7 +30,7 @@ $(BUILD)/rtl/wake_sequencer.vvp: rtl/wake_sequencer.sv
 # ----------------------------------------------------------------------------
 # Always redrawn: it takes a second, and a planted fault patches the script.
 layout:
-	rm -f $(BUILD)/layout/cmult_core.gds
+	rm -rf $(BUILD)/layout
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/cmult_core.tcl
 	test -s $(BUILD)/layout/cmult_core.gds
 

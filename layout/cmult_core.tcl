@@ -8,7 +8,9 @@
 # ----------------------------------------------------------------------------
 # A device drawn as several units is split into equal parallel instances, so
 # that the arrays can interleave them. Fingers are per unit, and w is the
-# whole device as in the schematic.
+# whole device as in the schematic. A resistor is snaked in nf segments of
+# length l, with its ends in the drain and source columns; Magic extracts
+# 150 um for ten segments of 15.3 um.
 #        name    model  w      l     nf  units  drain  gate   source
 set devices {
     MIE1    pfet    1      0.15  1   1      enb    en     vdd
@@ -19,12 +21,12 @@ set devices {
     MB3     nfet    2      1     1   1      pc     ib     vss
     MB4     pfet    0.5    4     1   1      pc     pc     vdd
     MVP     pfet    0.5    4     1   1      vcn    pc     vdd
-    MVD     nlvt    0.5    4     1   1      vcn    vcn    tv
+    MVD     nlvt    0.5    6     1   1      vcn    vcn    tv
     MVR     nlvt    4      1     1   1      vdd    vcm    tv
     MVT     nfet    4      1     1   1      tv     ib     vss
     MRT3    nfet    10.5   8     1   1      tr3    ib     vss
-    MRA3    nlvt    10     2     1   1      xr3    vcm    tr3
-    MRB3    nlvt    10     2     1   1      xr3    vcm    tr3
+    MRA3    nlvt    10     2     1   1      xr3    vr3    tr3
+    MRB3    nlvt    10     2     1   1      xr3    vr3    tr3
     MRN3A   nlvt    4      1     1   1      pb     vcn    xr3
     MRN3B   nlvt    4      1     1   1      pb     vcn    xr3
     MRC3A   plvt    6      1     1   1      pb     pc     cr3
@@ -33,19 +35,19 @@ set devices {
     MRP3B   plvt    8      20    1   1      cr3    pb     vdd
     MK4     nfet    80     4     5   1      ik4    ik4    vss
     MRT4    nfet    60     4     4   1      tr4    ik4    vss
-    MRA4    nlvt    16     1.6   2   1      pk4    vcm    tr4
-    MRB4    nlvt    16     1.6   2   1      pk4    vcm    tr4
+    MRA4    nlvt    12     1     1   1      pk4    vcm    tr4
+    MRB4    nlvt    12     1     1   1      pk4    vcm    tr4
     MRP4    plvt    16     9     2   1      pk4    pk4    vdd
     MK1     nfet    40     4     4   1      ik1    ik1    vss
-    MRT1    nfet    20     4     2   1      tr1    ik1    vss
-    MRA1    nlvt    4      0.75  1   1      xa1    vcm    tr1
+    MRT1    nfet    16     4     2   1      tr1    ik1    vss
+    MRA1    nlvt    6.5    0.5   1   1      xa1    vcm    tr1
     MRM1    nlvt    2      0.5   1   1      vdd    vcn    xa1
-    MRB1    nlvt    4      0.75  1   1      xr1    vcm    tr1
+    MRB1    nlvt    6.5    0.5   1   1      xr1    vcm    tr1
     MRN1    nlvt    2      0.5   1   1      pk1    vcn    xr1
     MRP1    plvt    3      3     1   1      pk1    pk1    vdd
     MRT2    nfet    10     1     1   1      tr2    ib     vss
-    MRA2    nlvt    5      0.5   1   1      xr2    vcm    tr2
-    MRB2    nlvt    5      0.5   1   1      xb2    vcm    tr2
+    MRA2    nlvt    5      0.5   1   1      xr2    vr2    tr2
+    MRB2    nlvt    5      0.5   1   1      xb2    vr2    tr2
     MRM2    nlvt    2      0.5   1   1      vdd    vcn    xb2
     MRN2    nlvt    2      0.5   1   1      pb2    vcn    xr2
     MRP2    plvt    3      3     1   1      pb2    pb2    vdd
@@ -58,10 +60,10 @@ set devices {
     MXC     pfet    1      0.15  1   1      pc     en     vdd
     MXP1    pfet    1      0.15  1   1      pk1    en     vdd
     MXP4    pfet    1      0.15  1   1      pk4    en     vdd
-    MT1     nfet    120    4     4   2      t1     ik1    vss
-    M1A     nlvt    16     0.75  1   2      x1a    p1     t1
+    MT1     nfet    96     4     4   2      t1     ik1    vss
+    M1A     nlvt    40     0.5   2   2      x1a    p1     t1
     MM1     nlvt    8      0.5   1   1      vdd    vcn    x1a
-    M1B     nlvt    16     0.75  1   2      x1     p2     t1
+    M1B     nlvt    40     0.5   2   2      x1     p2     t1
     MN1     nlvt    8      0.5   1   1      na     vcn    x1
     MP1A    plvt    3      3     1   1      na     pk1    vdd
     MP1B    plvt    3      3     1   1      na     pk1    vdd
@@ -71,7 +73,7 @@ set devices {
     MP1F    plvt    3      3     1   1      na     pk1    vdd
     MT2     nfet    100    1     10  1      t2     ib     vss
     M2A     nlvt    50     0.5   5   2      x2     nb     t2
-    M2B     nlvt    50     0.5   5   2      x2b    vcm    t2
+    M2B     nlvt    50     0.5   5   2      x2b    vr2    t2
     MM2     nlvt    20     0.5   2   1      vdd    vcn    x2b
     MN2     nlvt    20     0.5   2   1      na     vcn    x2
     MP2A    plvt    3      3     1   1      na     pb2    vdd
@@ -87,23 +89,26 @@ set devices {
     MT3     nfet    10.5   8     1   1      t3     ib     vss
     M3A     nlvt    10     2     1   2      x3a    na     t3
     MM3     nlvt    4      1     1   1      vdd    vcn    x3a
-    M3B     nlvt    10     2     1   2      x3     vcm    t3
+    M3B     nlvt    10     2     1   2      x3     vr3    t3
     MN3     nlvt    4      1     1   1      nb     vcn    x3
     MC3     plvt    6      1     1   1      nb     pc     c3
     MP3     plvt    8      20    1   1      c3     pb     vdd
-    MTA     nfet    0.9    2     1   1      ta     ib     vss
+    MTA     nfet    1.26   2     1   1      ta     ib     vss
     MAA     nlvt    2      2     1   1      na     na     ta
-    MAB     nlvt    2      2     1   1      vdd    vcm    ta
+    MAB     nlvt    2      2     1   1      vdd    vra    ta
     MPA     plvt    0.6    4     1   1      na     pb2    vdd
     MT4     nfet    120    4     4   2      t4     ik4    vss
-    M4A     nlvt    16     1.6   1   2      x4a    na     t4
-    M4B     nlvt    16     1.6   1   2      x4b    vcm    t4
+    M4A     nlvt    24     1     1   2      x4a    na     t4
+    M4B     nlvt    24     1     1   2      x4b    vcm    t4
     MN4A    nlvt    10     0.5   1   1      p1     vcn    x4a
     MN4B    nlvt    10     0.5   1   1      p2     vcn    x4b
     MP4A    plvt    16     9     2   1      p1     pk4    vdd
     MP4B    plvt    16     9     2   1      p2     pk4    vdd
     MSB1    nfet    2      0.15  1   1      nb     pre    vcm
     MSB2    pfet    2      0.15  1   1      nb     preb   vcm
+    RR2     rhpo    0.35   15.3  10  1      vcm    -      vr2
+    RR3     rhpo    0.35   15.3  10  1      vcm    -      vr3
+    RRA     rhpo    0.35   15.3  10  1      vcm    -      vra
 }
 
 # ----------------------------------------------------------------------------
@@ -112,22 +117,28 @@ set devices {
 # A unit is NAME.k, a dummy is dummy/NAME (one unit of NAME, every terminal
 # on the body net).
 set rows {
-    nmos {MB0 MB3 MVD MVR MVT MRT3 MRA3 MRB3 MRN3A MRN3B MRT2 MRA2 MRB2 MRM2 MRN2 MTA MIE2 MIP2}
-    nmos {MK1 MRT1 MRA1 MRM1 MRB1 MRN1 MK4 MRT4 MRA4 MRB4}
+    nmos {MB0 MB3 MVD MVR MVT MRT3 MRA3 MRB3 MRN3A MRN3B MRT2 MRA2 MRB2 MRM2 MRN2 MTA
+          MIE2 MIP2 MXB MX1 MX4 MXN MSB1 RR2 RR3 RRA}
+    nmos {MK1 MRT1 MRA1 MRM1 MRB1 MRN1 MK4 MRT4 MRA4 MRB4 MM1 MN1 MN4A MN4B MM2 MN2 MM3 MN3 MAA MAB}
     nmos {MT1.1 MT4.1 MT4.2 MT1.2 MT2 MT3}
     nmos {dummy/M1A M1A.1 M4A.1 M1B.1 M4B.1 M4B.2 M1B.2 M4A.2 M1A.2 dummy/M1A
           dummy/M2A M2A.1 M3A.1 M2B.1 M3B.1 M3B.2 M2B.2 M3A.2 M2A.2 dummy/M2A}
-    nmos {MM1 MN1 MN4A MN4B MM2 MN2 MM3 MN3 MAA MAB MXB MX1 MX4 MXN MSB1}
     pmos {MP1A MP1B MP1C MP2A MP2B MP2C MP2D MP2E MP2F MP2G MP2H MP2I MP2J MP1D MP1E MP1F MPA}
     pmos {MP4A MP4B MC3 MP3 MRP4}
     pmos {MRC3A MRC3B MRP3A MRP3B MRP1 MRP2 MIE1 MIP1 MB4 MVP MXP MXQ MXC MXP1 MXP4 MSB2}
 }
 
 # ----------------------------------------------------------------------------
-# C1 and ports
+# Passives and ports
 # ----------------------------------------------------------------------------
-#        top    bottom  w     l     nx  ny
-set capacitor {nb vss 35.2 35.2 2 2}
+# A MIM capacitor's nets are top then bottom plate.
+#        name  generator                        nets       w      l      nx  ny
+set passives {
+    C1    sky130_fd_pr__cap_mim_m3_1        {nb vss}    35.2   35.2   2   2
+    CR2   sky130_fd_pr__cap_mim_m3_1        {vr2 vss}   22.4   22.4   1   1
+    CR3   sky130_fd_pr__cap_mim_m3_1        {vr3 vss}   22.4   22.4   1   1
+    CRA   sky130_fd_pr__cap_mim_m3_1        {vra vss}   22.4   22.4   1   1
+}
 set ports  {p1 p2 vcm pre ik1 ik4 ib en vdd vss}
 set probes {na nb}
 
@@ -136,6 +147,7 @@ set models {
     nlvt sky130_fd_pr__nfet_01v8_lvt
     pfet sky130_fd_pr__pfet_01v8
     plvt sky130_fd_pr__pfet_01v8_lvt
+    rhpo sky130_fd_pr__res_high_po_0p35
 }
 
 # ----------------------------------------------------------------------------
@@ -213,6 +225,17 @@ proc spread {nets start pitch} {
     return [list $positions $at]
 }
 
+# Body tap strip with a via stack at x_via for its drop
+proc tap_strip {x1 x2 y diff contact x_via} {
+    rect $x1 [expr {$y + 0.05}] $x2 [expr {$y + 0.55}] $diff
+    rect [expr {$x1 + 0.2}] [expr {$y + 0.215}] [expr {$x2 - 0.2}] [expr {$y + 0.385}] $contact
+    rect [expr {$x1 + 0.12}] [expr {$y + 0.135}] [expr {$x2 - 0.12}] [expr {$y + 0.465}] li
+    rect [expr {$x1 + 0.3}] [expr {$y + 0.215}] [expr {$x2 - 0.3}] [expr {$y + 0.385}] mcon
+    rect [expr {$x1 + 0.24}] [expr {$y + 0.14}] [expr {$x2 - 0.24}] [expr {$y + 0.46}] m1
+    via1_horizontal $x_via [expr {$y + 0.3}]
+    via2 $x_via [expr {$y + 0.3}]
+}
+
 # ----------------------------------------------------------------------------
 # Device cells
 # ----------------------------------------------------------------------------
@@ -221,12 +244,14 @@ proc spread {nets start pitch} {
 proc mag_rects {path} {
     set rects [dict create]
     set layer ""
+    set unit 0.01
     set file [open $path]
     foreach line [split [read $file] \n] {
+        if {[regexp {^magscale 1 2} $line]} {set unit 0.005}
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend rects $layer [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] \
-                                            [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+            dict lappend rects $layer [list [expr {$x1 * $unit}] [expr {$y1 * $unit}] \
+                                            [expr {$x2 * $unit}] [expr {$y2 * $unit}]]
         }
     }
     close $file
@@ -241,9 +266,12 @@ proc device_cell {model w l nf} {
     cellname create $name
     load $name -silent
     box values 0 0 0 0
-    set parameters [dict merge [sky130::${model}_defaults] \
-        [dict create w $w l $l nf $nf m 1 guard 0 topc 1 botc 0]]
-    sky130::${model}_draw $parameters
+    if {[string match *res* $model]} {
+        set options [dict create w $w l $l nx $nf snake 1 guard 0]
+    } else {
+        set options [dict create w $w l $l nf $nf m 1 guard 0 topc 1 botc 0]
+    }
+    sky130::${model}_draw [dict merge [sky130::${model}_defaults] $options]
     save $name
 
     set rects [mag_rects $name.mag]
@@ -256,12 +284,16 @@ proc device_cell {model w l nf} {
             lappend ys [lindex $r 1] [lindex $r 3]
         }
     }
-    set contacts [lsort -real -index 0 [dict get $rects viali]]
-    set top [tcl::mathfunc::max {*}[lmap r $contacts {lindex $r 1}]]
     set gates {}
     set strips {}
-    foreach r $contacts {
-        if {[lindex $r 1] == $top} {lappend gates $r} else {lappend strips $r}
+    if {[dict exists $rects xpolycontact]} {
+        set strips [lsort -real -index 0 [dict get $rects xpolycontact]]
+    } else {
+        set contacts [lsort -real -index 0 [dict get $rects viali]]
+        set top [tcl::mathfunc::max {*}[lmap r $contacts {lindex $r 1}]]
+        foreach r $contacts {
+            if {[lindex $r 1] == $top} {lappend gates $r} else {lappend strips $r}
+        }
     }
     dict set device_views $name [dict create \
         bbox [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
@@ -278,6 +310,7 @@ set units [dict create]
 foreach {name model w l nf count drain gate source} $devices {
     set body [expr {[string index $model 0] eq "p" ? "vdd" : "vss"}]
     set unit_w [grid [expr {double($w) / $count / $nf}]]
+    if {$model eq "rhpo"} {set unit_w $w}
     set entry [dict create model [dict get $models $model] w $unit_w l $l nf $nf \
         nets [list $drain $gate $source]]
     if {$count == 1} {
@@ -345,14 +378,8 @@ foreach {kind tokens} $rows {
         set tap_contact nsc
         set tap_net vdd
     }
-    rect $tap_x1 [expr {$y0 + 0.05}] $tap_x2 [expr {$y0 + 0.55}] $tap_diff
-    rect [expr {$tap_x1 + 0.2}] [expr {$y0 + 0.215}] [expr {$tap_x2 - 0.2}] [expr {$y0 + 0.385}] $tap_contact
-    rect [expr {$tap_x1 + 0.12}] [expr {$y0 + 0.135}] [expr {$tap_x2 - 0.12}] [expr {$y0 + 0.465}] li
-    rect [expr {$tap_x1 + 0.3}] [expr {$y0 + 0.215}] [expr {$tap_x2 - 0.3}] [expr {$y0 + 0.385}] mcon
-    rect [expr {$tap_x1 + 0.24}] [expr {$y0 + 0.14}] [expr {$tap_x2 - 0.24}] [expr {$y0 + 0.46}] m1
     set x_tap [expr {$x_start - 1.0}]
-    via1_horizontal $x_tap [expr {$y0 + 0.3}]
-    via2 $x_tap [expr {$y0 + 0.3}]
+    tap_strip $tap_x1 $tap_x2 $y0 $tap_diff $tap_contact $x_tap
     lappend drops [list $tap_net $x_tap [expr {$y0 + 0.3}]]
 
     # devices
@@ -385,7 +412,13 @@ foreach {kind tokens} $rows {
             set xc [expr {$ox + ($cx1 + $cx2) / 2.0}]
             set side [expr {$index % 2 ? "source" : "drain"}]
             set ys [expr {$side eq "drain" ? $y_drain : $y_source}]
-            rect [expr {$ox + $cx1 - 0.03}] [expr {$ys - 0.13}] [expr {$ox + $cx2 + 0.03}] [expr {$oy + $cy1}] m1
+            set strip_foot [expr {$oy + $cy1}]
+            if {[dict get $view gates] eq ""} {
+                set strip_foot [expr {$oy + ($cy1 + $cy2) / 2.0}]
+                square $xc $strip_foot 0.17
+                sky130::mcon_draw vert
+            }
+            rect [expr {$ox + $cx1 - 0.03}] [expr {$ys - 0.13}] [expr {$ox + $cx2 + 0.03}] $strip_foot m1
             via1_vertical $xc $ys
             set last($side) $xc
             incr index
@@ -398,6 +431,10 @@ foreach {kind tokens} $rows {
 
         # gate strap
         set gates [dict get $view gates]
+        if {$gates eq ""} {
+            set x [expr {$x + 3 * $column_pitch + ($bx2 - $bx1) + $slot_gap}]
+            continue
+        }
         set gy1 [expr {$oy + [lindex $gates 0 1] - 0.03}]
         set gy2 [expr {$oy + [lindex $gates 0 3] + 0.03}]
         set gx2 [expr {$ox + [lindex $gates end 2] + 0.06}]
@@ -412,8 +449,12 @@ foreach {kind tokens} $rows {
     }
 
     puts "row $row_index: [format %.1f [expr {$x - $x_start}]] um wide, [format %.1f [expr {$row_top - $y0}]] um high"
+    # second tap strip over the devices, for the latch-up distance
+    set y_tap [expr {$row_top + 0.6}]
+    tap_strip $tap_x1 $tap_x2 $y_tap $tap_diff $tap_contact $x_tap
+    set row_top [expr {$y_tap + 0.6}]
     if {$kind eq "pmos"} {
-        rect [expr {$tap_x1 - 0.2}] [expr {$y0 - 0.15}] [expr {$tap_x2 + 0.2}] [expr {$row_top + 0.4}] nwell
+        rect [expr {$tap_x1 - 0.2}] [expr {$y0 - 0.15}] [expr {$tap_x2 + 0.2}] [expr {$row_top + 0.15}] nwell
     }
 
     # channel
@@ -443,54 +484,100 @@ foreach {x1 y1 x2 y2} [list \
 }
 
 # ----------------------------------------------------------------------------
-# C1, below the ring
+# Passives, below the ring
 # ----------------------------------------------------------------------------
-# The generator brings both plates out on metal-4 stubs at the top edge of
-# the array, the top plate near the middle of each column and the bottom
-# plate at its right-hand side.
-lassign $capacitor cap_top cap_bottom cap_w cap_l cap_nx cap_ny
-set cap_cell [string map {. p} "sky130_fd_pr__cap_mim_m3_1_w${cap_w}_l${cap_l}_${cap_nx}x${cap_ny}"]
-cellname create $cap_cell
-load $cap_cell -silent
-box values 0 0 0 0
-sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-    [dict create w $cap_w l $cap_l nx $cap_nx ny $cap_ny]]
-save $cap_cell
-set cap_rects [mag_rects $cap_cell.mag]
-set cap_x1 1e9; set cap_y1 1e9; set cap_y2 -1e9
-foreach r [dict get $cap_rects metal4] {
-    set cap_x1 [expr {min($cap_x1, [lindex $r 0])}]
-    set cap_y1 [expr {min($cap_y1, [lindex $r 1])}]
-    set cap_y2 [expr {max($cap_y2, [lindex $r 3])}]
-}
+# The MIM generator brings the bottom plate out on metal 4 at the right-hand
+# side of each column. The top plate is taken up from the middle of the
+# highest unit of each column, where the generator's own stub lies in an array. The resistor generator leaves both ends on local
+# interconnect at the foot of the snake.
+set passive_nets {}
+foreach {name generator nets w l nx ny} $passives {lappend passive_nets {*}$nets}
+set passive_nets [lsort -unique $passive_nets]
+lassign [spread $passive_nets 0.0 $track_pitch] unused channel_height
+set passive_top [expr {$ring_y1 - 1.0 - $channel_height - 3.5}]
 
-set cap_ox [grid [expr {$x_start - $cap_x1}]]
-set cap_oy [grid [expr {$ring_y1 - 8.0 - $cap_y2}]]
-load cmult_core -silent
-box values 0 0 0 0
-getcell $cap_cell child 0 0 parent ${cap_ox}um ${cap_oy}um
-
-# stubs reaching the top edge: plate contacts carry mimcapcontact under them
-set contact_xs [lmap r [dict get $cap_rects mimcapcontact] {list [lindex $r 0] [lindex $r 2]}]
-set cap_drops {}
-foreach r [dict get $cap_rects metal4] {
-    lassign $r x1 y1 x2 y2
-    if {$y2 != $cap_y2 || $x2 - $x1 > 1.0} continue
-    set xc [expr {($x1 + $x2) / 2.0}]
-    set net $cap_bottom
-    foreach c $contact_xs {
-        if {$xc > [lindex $c 0] && $xc < [lindex $c 1]} {set net $cap_top}
+set passive_drops {}
+set x $x_start
+foreach {name generator nets w l nx ny} $passives {
+    set cell [string map {. p} "${generator}_w${w}_l${l}_${nx}x${ny}"]
+    if {![file exists $cell.mag]} {
+        cellname create $cell
+        load $cell -silent
+        box values 0 0 0 0
+        set parameters [dict create w $w l $l nx $nx ny $ny]
+        if {[string match *res* $generator]} {
+            dict set parameters snake 1
+            dict set parameters guard 0
+        }
+        sky130::${generator}_draw [dict merge [sky130::${generator}_defaults] $parameters]
+        save $cell
     }
-    set sx [expr {$cap_ox + $xc}]
-    set sy [expr {$cap_oy + $cap_y2}]
-    rect [expr {$sx - 0.26}] [expr {$sy - 0.5}] [expr {$sx + 0.26}] [expr {$sy + 1.2}] m4
-    via3 $sx [expr {$sy + 1.0}]
-    lappend cap_drops [list $net $sx [expr {$sy + 1.0}]]
+    set rects [mag_rects $cell.mag]
+
+    set xs {}
+    set ys {}
+    dict for {layer list} $rects {
+        if {$layer eq "checkpaint"} continue
+        foreach r $list {
+            lappend xs [lindex $r 0] [lindex $r 2]
+            lappend ys [lindex $r 1] [lindex $r 3]
+        }
+    }
+    set ox [grid [expr {$x - [tcl::mathfunc::min {*}$xs]}]]
+    set oy [grid [expr {$passive_top - [tcl::mathfunc::max {*}$ys]}]]
+    load cmult_core -silent
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent ${ox}um ${oy}um
+    set x [expr {$x + [tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs] + 2.5}]
+    set passive_right $x
+
+    lassign $nets first second
+    if {[dict exists $rects xpolycontact]} {
+        set ends [lsort -real -index 0 [dict get $rects xpolycontact]]
+        foreach r $ends net [list $first $second] {
+            set ex [expr {$ox + ([lindex $r 0] + [lindex $r 2]) / 2.0}]
+            set ey [expr {$oy + ([lindex $r 1] + [lindex $r 3]) / 2.0}]
+            square $ex $ey 0.17
+            sky130::mcon_draw vert
+            via1_horizontal $ex $ey
+            via2 $ex $ey
+            lappend passive_drops [list $net $ex $ey]
+        }
+        continue
+    }
+
+    set top_edge [tcl::mathfunc::max {*}[lmap r [dict get $rects metal4] {lindex $r 3}]]
+    set contacts [dict get $rects mimcapcontact]
+    set stubs {}
+    foreach r $contacts {
+        set xc [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}]
+        set higher 0
+        foreach c $contacts {
+            if {[lindex $c 0] == [lindex $r 0] && [lindex $c 3] > [lindex $r 3]} {set higher 1}
+        }
+        if {!$higher} {lappend stubs [list $first $xc [lindex $r 3]]}
+    }
+    foreach r [dict get $rects metal4] {
+        lassign $r x1 y1 x2 y2
+        if {$y2 != $top_edge || $x2 - $x1 > 1.0} continue
+        set xc [expr {($x1 + $x2) / 2.0}]
+        set inside 0
+        foreach c $contacts {
+            if {$xc > [lindex $c 0] && $xc < [lindex $c 2]} {set inside 1}
+        }
+        if {!$inside} {lappend stubs [list $second $xc [expr {$y2 - 0.5}]]}
+    }
+    foreach stub $stubs {
+        lassign $stub net xc y_from
+        set sx [expr {$ox + $xc}]
+        set sy [expr {$oy + $top_edge + 2.0}]
+        rect [expr {$sx - 0.26}] [expr {$oy + $y_from - 0.3}] [expr {$sx + 0.26}] [expr {$sy + 0.2}] m4
+        via3 $sx $sy
+        lappend passive_drops [list $net $sx $sy]
+    }
 }
-lassign [spread [lsort -unique [lmap d $cap_drops {lindex $d 0}]] \
-    [expr {$cap_oy + $cap_y2 + 2.5}] $track_pitch] cap_tracks base
-if {$base > $ring_y1 - 0.5} {error "C1 channel runs into the ring"}
-set channels [linsert $channels 0 [dict create tracks $cap_tracks drops $cap_drops]]
+lassign [spread $passive_nets [expr {$passive_top + 3.5}] $track_pitch] passive_tracks
+set channels [linsert $channels 0 [dict create tracks $passive_tracks drops $passive_drops]]
 
 # ----------------------------------------------------------------------------
 # Drops, tracks and spines
@@ -505,7 +592,7 @@ foreach channel $channels {
 foreach net [concat vss [lsort [dict keys $net_count]]] {
     if {[dict get $net_count $net] > 1 && $net ni $spine_nets} {lappend spine_nets $net}
 }
-lassign [spread $spine_nets [expr {$ring_x2 + 2.0}] $spine_pitch] spine_x
+lassign [spread $spine_nets [expr {max($ring_x2, $passive_right) + 2.0}] $spine_pitch] spine_x
 
 set spine_y [dict create]
 set labelled [dict create]
