@@ -153,13 +153,13 @@ set models {
 # ----------------------------------------------------------------------------
 # Geometry, um
 # ----------------------------------------------------------------------------
-set column_pitch 0.8
-set slot_gap     0.6
-set track_pitch  0.7
-set spine_pitch  1.0
-set sensitive    {na nb p1 p2}
+set column_pitch  0.8
+set slot_gap      0.6
+set track_pitch   0.7
+set spine_pitch   1.0
+set sensitive     {na nb p1 p2}
 set sensitive_gap 1.0
-set build        build/layout
+set build         build/layout
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -259,7 +259,7 @@ proc mag_rects {path} {
 }
 
 proc device_cell {model w l nf} {
-    global build device_views
+    global device_views
     set name [string map {. p} "${model}_w${w}_l${l}_nf${nf}"]
     if {[dict exists $device_views $name]} {return $name}
 
