@@ -1,14 +1,14 @@
 # ============================================================================
 # Makefile  --  build, typical-corner run and checks
 # ============================================================================
-CONFIG   := signoff/channel.toml
-CONFIGS  := signoff/channel.toml signoff/cmult_core.toml
-PYTHON   ?= python3
-IVERILOG ?= iverilog
-MAGIC    ?= magic
-MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIG         := signoff/channel.toml
+CONFIGS        := signoff/channel.toml signoff/cmult_core.toml
+PYTHON         ?= python3
+IVERILOG       ?= iverilog
+MAGIC          ?= magic
+MAGICRC        := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
-BUILD    := build
+BUILD          := build
 
 TYPICAL_BENCHES := ac tune noise run headroom ymult csa_loop shaper_loop buffer_loop
 

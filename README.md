@@ -146,7 +146,7 @@ nets, so a change of sizes is a change of that table. The Gm1 and Gm4 pairs
 form one common-centroid array and the Gm2 and Gm3 pairs another, each with a
 dummy at both ends, and every row of devices has a body tap strip below and
 above it inside one substrate guard ring. C1 and the three reference
-capacitors are placed beside the ring. Each row has a channel of metal-4
+capacitors are placed below the ring. Each row has a channel of metal-4
 tracks, one for each of its nets, and the channels are joined by metal-3
 spines at the side. The tracks of na, nb, p1 and p2 are given extra space
 from their neighbours to keep coupling down.
@@ -155,19 +155,30 @@ from their neighbours to keep coupling down.
 
 The channel benches simulate the extracted core, with capacitance only, in
 place of the schematic and its estimated wire loads. `signoff/cmult_core.toml`
-signs off the drawn block alone, with these results.
+signs off the drawn block alone. Its checks gave the following results.
 
-| item | tt | slow | fast |
+| check | result |
+|---|---|
+| DRC, KLayout deck and Magic rules | no violation |
+| LVS, Magic and Netgen | 103 devices and 10 ports match |
+| area | 59,777 um² |
+| wiring capacitance | 3,804 fF |
+
+The multiplier's figures from the ymult bench are given below for the
+extracted core and for the schematic without wire loads.
+
+| figure | tt | slow | fast |
 |---|---|---|---|
-| DRC (KLayout and Magic) | 0 errors | | |
-| LVS | 103 devices and 10 ports match | | |
-| area | 59,777 um² | | |
-| wiring capacitance | 3,804 fF in all | | |
 | multiplier_q, extracted (≥ 10) | 39.7 | 73.0 | 17.5 |
-| multiplier_q, schematic without wire loads | 27.9 | 40.8 | 15.4 |
+| multiplier_q, schematic | 27.9 | 40.8 | 15.4 |
 | Ceq, extracted | 49.7 pF | 49.6 pF | 51.6 pF |
+| Ceq, schematic | 47.3 pF | 47.9 pF | 48.4 pF |
+| node-A tank Q, extracted (≤ 5) | 2.72 | 3.29 | 2.34 |
 
 The extracted Ceq is about 5% above the schematic, mostly because Magic
-extracts 0.43 pF between the plates of C1 on top of the MIM devices
-themselves. The planted layout fault (`tests/faults/layout_resistor_contact.patch`)
+counts 0.43 pF of metal-4 to metal-3 overlap between the plates of C1,
+through the MIM top plate that lies between them, on top of the MIM devices
+themselves. With the extracted core the centre frequency at the slow corner
+is 151 to 171 kHz over the 20 mismatch samples (153 to 169 kHz on the
+schematic), below its 160 kHz limit, and the row is on the pending list. The planted layout fault (`tests/faults/layout_resistor_contact.patch`)
 leaves out the contacts on the reference resistor ends, and LVS catches it.
