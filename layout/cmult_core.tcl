@@ -155,8 +155,8 @@ set models {
 # ----------------------------------------------------------------------------
 set column_pitch  0.8
 set slot_gap      0.6
-set track_pitch   0.7
-set spine_pitch   1.0
+set track_pitch   0.65
+set spine_pitch   0.8
 set sensitive     {na nb p1 p2}
 set sensitive_gap 1.0
 set build         build/layout

@@ -161,15 +161,15 @@ signs off the drawn block alone. Its checks gave the following results.
 |---|---|
 | DRC, KLayout deck and Magic rules | no violation |
 | LVS, Magic and Netgen | 103 devices and 10 ports match |
-| area | 59,777 um² |
-| wiring capacitance | 3,804 fF |
+| area | 56,637 um² |
+| wiring capacitance | 3,835 fF |
 
 The multiplier's figures from the ymult bench are given below for the
 extracted core and for the schematic without wire loads.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| multiplier_q, extracted (≥ 10) | 39.7 | 73.0 | 17.5 |
+| multiplier_q, extracted (≥ 10) | 39.8 | 73.1 | 17.6 |
 | multiplier_q, schematic | 27.9 | 40.8 | 15.4 |
 | Ceq, extracted | 49.7 pF | 49.6 pF | 51.6 pF |
 | Ceq, schematic | 47.3 pF | 47.9 pF | 48.4 pF |
