@@ -330,8 +330,9 @@ set placed [dict create]
 # Rows
 # ----------------------------------------------------------------------------
 # Every row has a body tap strip at its foot, source and drain straps on
-# metal 2 above it, the devices, a gate strap on metal 1 at their top and a
-# channel of metal-4 tracks, one for each net of the row. Each terminal drops
+# metal 2 above it, the devices, a gate strap on metal 1 at their top, a
+# second tap strip and a channel of metal-4 tracks, one for each net of the
+# row. Each terminal drops
 # to its track on metal 3 from its own column left of the device.
 set x_start 0.0
 set x_end   0.0
@@ -353,7 +354,6 @@ load cmult_core -silent
 set ring_x1 [expr {$x_start - 2.6}]
 set ring_x2 [expr {$x_end + 2.6}]
 
-set cap_band [dict create]
 set channels {}
 set y 0.0
 set row_index 0
