@@ -2,6 +2,7 @@ ac  --  channel response at the nominal code, transducer attached
 .include $ROOT/benches/enabled.spice
 
 .control
+set num_threads=1
 op
 let out_dc_mv = abs(v(out) - v(vdd)/2)*1000
 print out_dc_mv

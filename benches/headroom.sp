@@ -2,6 +2,7 @@ headroom  --  saturation margin of every signal-path stack
 .include $ROOT/benches/enabled.spice
 
 .control
+set num_threads=1
 op
 
 * Margin is |vds| - |vdsat| of each device in a signal-path stack of the

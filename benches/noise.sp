@@ -2,6 +2,7 @@ noise  --  input-referred charge noise, transducer attached
 .include $ROOT/benches/enabled.spice
 
 .control
+set num_threads=1
 ac dec 100 10k 10meg
 let gain = mag(v(out))
 meas ac peak max gain

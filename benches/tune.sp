@@ -2,6 +2,7 @@ tune  --  centre frequency over the 16 K codes
 .include $ROOT/benches/enabled.spice
 
 .control
+set num_threads=1
 let centre = vector(16)
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $code
