@@ -19,22 +19,9 @@ XMB0   ib    ib    vss   vss  sky130_fd_pr__nfet_01v8      w=20     l=1     as=5
 XMB3   pc    ib    vss   vss  sky130_fd_pr__nfet_01v8      w=2      l=1     as=0.58    ad=0.58    ps=4.58    pd=4.58    $ 1 uA into cascode bias
 XMB4   pc    pc    vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.5    l=4     as=0.145   ad=0.145   ps=1.58    pd=1.58    $ strong inversion, 0.2 V over the loads
 XMVP   vcn   pc    vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.5    l=4     as=0.145   ad=0.145   ps=1.58    pd=1.58    $ 1 uA, mirrors pc so vcn starts with ib
-XMVD   vcn   vcn   tv    vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5    l=6     as=0.145   ad=0.145   ps=1.58    pd=1.58    $ strong inversion, 0.25 V over the pairs
+XMVD   vcn   vcn   tv    vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5    l=4     as=0.145   ad=0.145   ps=1.58    pd=1.58    $ strong inversion, 0.2 V over the pairs
 XMVR   vdd   vcm   tv    vss  sky130_fd_pr__nfet_01v8_lvt  w=4      l=1     as=1.16    ad=1.16    ps=8.58    pd=8.58    $ tracks the pair source voltage
 XMVT   tv    ib    vss   vss  sky130_fd_pr__nfet_01v8      w=4      l=1     as=1.16    ad=1.16    ps=8.58    pd=8.58    $ 2 uA sink
-
-* ----------------------------------------------------------------------------
-* Local references
-* ----------------------------------------------------------------------------
-* Gm2, Gm3 and the node-A load take their reference gates from their own RC
-* copies of VCM. Their tails couple into the reference gates at the node-A
-* tank frequency, and through a shared VCM that undamped the tank.
-XRR2   vcm   vr2   vss  sky130_fd_pr__res_high_po w=0.35 l=150                                        $ 150 kOhm
-XRR3   vcm   vr3   vss  sky130_fd_pr__res_high_po w=0.35 l=150                                        $ 150 kOhm
-XRRA   vcm   vra   vss  sky130_fd_pr__res_high_po w=0.35 l=150                                        $ 150 kOhm
-XCR2   vr2   vss   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4                                            $ 1 pF, 1 MHz corner
-XCR3   vr3   vss   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4                                            $ 1 pF
-XCRA   vra   vss   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4                                            $ 1 pF
 
 * ----------------------------------------------------------------------------
 * Gm3 load replica
@@ -42,8 +29,8 @@ XCRA   vra   vss   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4                     
 * The drains of each replica pair are joined, so that the pair mismatch
 * cannot move the load current of Gm3 or Gm4 and reach the ports.
 XMRT3  tr3   ib    vss   vss  sky130_fd_pr__nfet_01v8      w=10.5   l=8     as=3.045   ad=3.045   ps=21.58   pd=21.58   $ copy of MT3
-XMRA3  xr3   vr3   tr3   vss  sky130_fd_pr__nfet_01v8_lvt  w=10     l=2     as=2.9     ad=2.9     ps=20.58   pd=20.58   $ copy of M3A
-XMRB3  xr3   vr3   tr3   vss  sky130_fd_pr__nfet_01v8_lvt  w=10     l=2     as=2.9     ad=2.9     ps=20.58   pd=20.58   $ copy of M3B
+XMRA3  xr3   vcm   tr3   vss  sky130_fd_pr__nfet_01v8_lvt  w=10     l=2     as=2.9     ad=2.9     ps=20.58   pd=20.58   $ copy of M3A
+XMRB3  xr3   vcm   tr3   vss  sky130_fd_pr__nfet_01v8_lvt  w=10     l=2     as=2.9     ad=2.9     ps=20.58   pd=20.58   $ copy of M3B
 XMRN3A pb    vcn   xr3   vss  sky130_fd_pr__nfet_01v8_lvt  w=4      l=1     as=1.16    ad=1.16    ps=8.58    pd=8.58    $ copy of MN3
 XMRN3B pb    vcn   xr3   vss  sky130_fd_pr__nfet_01v8_lvt  w=4      l=1     as=1.16    ad=1.16    ps=8.58    pd=8.58    $ copy of MN3
 XMRC3A pb    pc    cr3   vdd  sky130_fd_pr__pfet_01v8_lvt  w=6      l=1     as=1.74    ad=1.74    ps=12.58   pd=12.58   $ copy of MC3
@@ -56,27 +43,27 @@ XMRP3B cr3   pb    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=8      l=20    as=2
 * ----------------------------------------------------------------------------
 XMK4   ik4   ik4   vss   vss  sky130_fd_pr__nfet_01v8      w=80     l=4     as=23.2    ad=23.2    ps=160.6   pd=160.6   $ diode, long for a stiff tail
 XMRT4  tr4   ik4   vss   vss  sky130_fd_pr__nfet_01v8      w=60     l=4     as=17.4    ad=17.4    ps=120.6   pd=120.6   $ half of MT4, one load current
-XMRA4  pk4   vcm   tr4   vss  sky130_fd_pr__nfet_01v8_lvt  w=12     l=1     as=3.48    ad=3.48    ps=24.58   pd=24.58   $ half of M4A
-XMRB4  pk4   vcm   tr4   vss  sky130_fd_pr__nfet_01v8_lvt  w=12     l=1     as=3.48    ad=3.48    ps=24.58   pd=24.58   $ half of M4B
+XMRA4  pk4   vcm   tr4   vss  sky130_fd_pr__nfet_01v8_lvt  w=16     l=1.6   as=4.64    ad=4.64    ps=32.58   pd=32.58   $ copy of M4A
+XMRB4  pk4   vcm   tr4   vss  sky130_fd_pr__nfet_01v8_lvt  w=16     l=1.6   as=4.64    ad=4.64    ps=32.58   pd=32.58   $ copy of M4B
 XMRP4  pk4   pk4   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=16     l=9     as=4.64    ad=4.64    ps=32.58   pd=32.58   $ copy of MP4A, sets pk4
 
 * ----------------------------------------------------------------------------
 * Gm1 load replica
 * ----------------------------------------------------------------------------
 XMK1   ik1   ik1   vss   vss  sky130_fd_pr__nfet_01v8      w=40     l=4     as=11.6    ad=11.6    ps=80.58   pd=80.58   $ diode, long for a stiff tail
-XMRT1  tr1   ik1   vss   vss  sky130_fd_pr__nfet_01v8      w=16     l=4     as=4.64    ad=4.64    ps=32.58   pd=32.58   $ gm1 replica, 1/6 scale
-XMRA1  xa1   vcm   tr1   vss  sky130_fd_pr__nfet_01v8_lvt  w=6.5    l=0.5   as=1.885   ad=1.885   ps=14.08   pd=14.08   $ gm1 replica, 1/6 scale
-XMRM1  vdd   vcn   xa1   vss  sky130_fd_pr__nfet_01v8_lvt  w=2      l=0.5   as=0.58    ad=0.58    ps=4.58    pd=4.58    $ gm1 replica cascode
-XMRB1  xr1   vcm   tr1   vss  sky130_fd_pr__nfet_01v8_lvt  w=6.5    l=0.5   as=1.885   ad=1.885   ps=14.08   pd=14.08   $ gm1 replica, 1/6 scale
-XMRN1  pk1   vcn   xr1   vss  sky130_fd_pr__nfet_01v8_lvt  w=2      l=0.5   as=0.58    ad=0.58    ps=4.58    pd=4.58    $ gm1 replica cascode
+XMRT1  tr1   ik1   vss   vss  sky130_fd_pr__nfet_01v8      w=20     l=4     as=5.8     ad=5.8     ps=40.58   pd=40.58   $ gm1 replica, 1/4 scale
+XMRA1  xa1   vcm   tr1   vss  sky130_fd_pr__nfet_01v8_lvt  w=4      l=0.75  as=1.16    ad=1.16    ps=8.58    pd=8.58    $ gm1 replica, 1/4 scale
+XMRM1  vdd   vcn   xa1   vss  sky130_fd_pr__nfet_01v8_lvt  w=2      l=0.5   as=0.58    ad=0.58    ps=4.58    pd=4.58    $ gm1 replica, 1/4 scale
+XMRB1  xr1   vcm   tr1   vss  sky130_fd_pr__nfet_01v8_lvt  w=4      l=0.75  as=1.16    ad=1.16    ps=8.58    pd=8.58    $ gm1 replica, 1/4 scale
+XMRN1  pk1   vcn   xr1   vss  sky130_fd_pr__nfet_01v8_lvt  w=2      l=0.5   as=0.58    ad=0.58    ps=4.58    pd=4.58    $ gm1 replica, 1/4 scale
 XMRP1  pk1   pk1   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=3      l=3     as=0.87    ad=0.87    ps=6.58    pd=6.58    $ load unit, sets pk1
 
 * ----------------------------------------------------------------------------
 * Gm2 load replica
 * ----------------------------------------------------------------------------
 XMRT2  tr2   ib    vss   vss  sky130_fd_pr__nfet_01v8      w=10     l=1     as=2.9     ad=2.9     ps=20.58   pd=20.58   $ gm2 replica, 1/10 scale
-XMRA2  xr2   vr2   tr2   vss  sky130_fd_pr__nfet_01v8_lvt  w=5      l=0.5   as=1.45    ad=1.45    ps=10.58   pd=10.58   $ gm2 replica, 1/10 scale
-XMRB2  xb2   vr2   tr2   vss  sky130_fd_pr__nfet_01v8_lvt  w=5      l=0.5   as=1.45    ad=1.45    ps=10.58   pd=10.58   $ gm2 replica, 1/10 scale
+XMRA2  xr2   vcm   tr2   vss  sky130_fd_pr__nfet_01v8_lvt  w=5      l=0.5   as=1.45    ad=1.45    ps=10.58   pd=10.58   $ gm2 replica, 1/10 scale
+XMRB2  xb2   vcm   tr2   vss  sky130_fd_pr__nfet_01v8_lvt  w=5      l=0.5   as=1.45    ad=1.45    ps=10.58   pd=10.58   $ gm2 replica, 1/10 scale
 XMRM2  vdd   vcn   xb2   vss  sky130_fd_pr__nfet_01v8_lvt  w=2      l=0.5   as=0.58    ad=0.58    ps=4.58    pd=4.58    $ gm2 replica, 1/10 scale
 XMRN2  pb2   vcn   xr2   vss  sky130_fd_pr__nfet_01v8_lvt  w=2      l=0.5   as=0.58    ad=0.58    ps=4.58    pd=4.58    $ gm2 replica, 1/10 scale
 XMRP2  pb2   pb2   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=3      l=3     as=0.87    ad=0.87    ps=6.58    pd=6.58    $ load unit, sets pb2
@@ -97,10 +84,10 @@ XMXP4  pk4   en    vdd   vdd  sky130_fd_pr__pfet_01v8      w=1      l=0.15  as=0
 * ----------------------------------------------------------------------------
 * Gm1, ports to node A
 * ----------------------------------------------------------------------------
-XMT1   t1    ik1   vss   vss  sky130_fd_pr__nfet_01v8      w=96     l=4     as=27.84   ad=27.84   ps=192.6   pd=192.6   $ tail, 2.4 x ik1
-XM1A   x1a   p1    t1    vss  sky130_fd_pr__nfet_01v8_lvt  w=40     l=0.5   as=11.6    ad=11.6    ps=80.58   pd=80.58   $ gm1 280 uS, 12 uA, weak inversion
+XMT1   t1    ik1   vss   vss  sky130_fd_pr__nfet_01v8      w=120    l=4     as=34.8    ad=34.8    ps=240.6   pd=240.6   $ tail, 2 x ik1
+XM1A   x1a   p1    t1    vss  sky130_fd_pr__nfet_01v8_lvt  w=16     l=0.75  as=4.64    ad=4.64    ps=32.58   pd=32.58   $ gm1 280 uS, 15 uA, moderate inversion
 XMM1   vdd   vcn   x1a   vss  sky130_fd_pr__nfet_01v8_lvt  w=8      l=0.5   as=2.32    ad=2.32    ps=16.58   pd=16.58   $ dummy cascode, balances the pair
-XM1B   x1    p2    t1    vss  sky130_fd_pr__nfet_01v8_lvt  w=40     l=0.5   as=11.6    ad=11.6    ps=80.58   pd=80.58   $ matched to M1A
+XM1B   x1    p2    t1    vss  sky130_fd_pr__nfet_01v8_lvt  w=16     l=0.75  as=4.64    ad=4.64    ps=32.58   pd=32.58   $ matched to M1A
 XMN1   na    vcn   x1    vss  sky130_fd_pr__nfet_01v8_lvt  w=8      l=0.5   as=2.32    ad=2.32    ps=16.58   pd=16.58   $ cascode, lowers G_A
 XMP1A  na    pk1   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=3      l=3     as=0.87    ad=0.87    ps=6.58    pd=6.58    $ load unit, 2.5 uA
 XMP1B  na    pk1   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=3      l=3     as=0.87    ad=0.87    ps=6.58    pd=6.58    $ load unit, 2.5 uA
@@ -114,7 +101,7 @@ XMP1F  na    pk1   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=3      l=3     as=0
 * ----------------------------------------------------------------------------
 XMT2   t2    ib    vss   vss  sky130_fd_pr__nfet_01v8      w=100    l=1     as=29      ad=29      ps=200.6   pd=200.6   $ tail, 50 uA, 1 uA per 2 um
 XM2A   x2    nb    t2    vss  sky130_fd_pr__nfet_01v8_lvt  w=50     l=0.5   as=14.5    ad=14.5    ps=100.6   pd=100.6   $ gm2 540 uS, weak inversion
-XM2B   x2b   vr2   t2    vss  sky130_fd_pr__nfet_01v8_lvt  w=50     l=0.5   as=14.5    ad=14.5    ps=100.6   pd=100.6   $ matched to M2A
+XM2B   x2b   vcm   t2    vss  sky130_fd_pr__nfet_01v8_lvt  w=50     l=0.5   as=14.5    ad=14.5    ps=100.6   pd=100.6   $ matched to M2A
 XMM2   vdd   vcn   x2b   vss  sky130_fd_pr__nfet_01v8_lvt  w=20     l=0.5   as=5.8     ad=5.8     ps=40.58   pd=40.58   $ dummy cascode, balances the pair
 XMN2   na    vcn   x2    vss  sky130_fd_pr__nfet_01v8_lvt  w=20     l=0.5   as=5.8     ad=5.8     ps=40.58   pd=40.58   $ cascode, lowers G_A
 XMP2A  na    pb2   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=3      l=3     as=0.87    ad=0.87    ps=6.58    pd=6.58    $ load unit, 2.5 uA
@@ -134,7 +121,7 @@ XMP2J  na    pb2   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=3      l=3     as=0
 XMT3   t3    ib    vss   vss  sky130_fd_pr__nfet_01v8      w=10.5   l=8     as=3.045   ad=3.045   ps=21.58   pd=21.58   $ tail 1.4 uA, long for low gm/I
 XM3A   x3a   na    t3    vss  sky130_fd_pr__nfet_01v8_lvt  w=10     l=2     as=2.9     ad=2.9     ps=20.58   pd=20.58   $ gm3 17 uS, 0.7 uA, weak inversion
 XMM3   vdd   vcn   x3a   vss  sky130_fd_pr__nfet_01v8_lvt  w=4      l=1     as=1.16    ad=1.16    ps=8.58    pd=8.58    $ dummy cascode, balances the pair
-XM3B   x3    vr3   t3    vss  sky130_fd_pr__nfet_01v8_lvt  w=10     l=2     as=2.9     ad=2.9     ps=20.58   pd=20.58   $ matched to M3A
+XM3B   x3    vcm   t3    vss  sky130_fd_pr__nfet_01v8_lvt  w=10     l=2     as=2.9     ad=2.9     ps=20.58   pd=20.58   $ matched to M3A
 XMN3   nb    vcn   x3    vss  sky130_fd_pr__nfet_01v8_lvt  w=4      l=1     as=1.16    ad=1.16    ps=8.58    pd=8.58    $ cascode, G_B under 0.2 uS
 XMC3   nb    pc    c3    vdd  sky130_fd_pr__pfet_01v8_lvt  w=6      l=1     as=1.74    ad=1.74    ps=12.58   pd=12.58   $ cascode, lvt for headroom at slow
 XMP3   c3    pb    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=8      l=20    as=2.32    ad=2.32    ps=16.58   pd=16.58   $ load, long for low gm/I
@@ -142,17 +129,17 @@ XMP3   c3    pb    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=8      l=20    as=2
 * ----------------------------------------------------------------------------
 * Node A damping
 * ----------------------------------------------------------------------------
-XMTA   ta    ib    vss   vss  sky130_fd_pr__nfet_01v8      w=1.26   l=2     as=0.365   ad=0.365   ps=3.1     pd=3.1     $ tail, 0.35 uA
+XMTA   ta    ib    vss   vss  sky130_fd_pr__nfet_01v8      w=0.9    l=2     as=0.261   ad=0.261   ps=2.38    pd=2.38    $ tail, 0.25 uA
 XMAA   na    na    ta    vss  sky130_fd_pr__nfet_01v8_lvt  w=2      l=2     as=0.58    ad=0.58    ps=4.58    pd=4.58    $ G_A 3 uS, tracks gm2 and gm3
-XMAB   vdd   vra   ta    vss  sky130_fd_pr__nfet_01v8_lvt  w=2      l=2     as=0.58    ad=0.58    ps=4.58    pd=4.58    $ matched to MAA
+XMAB   vdd   vcm   ta    vss  sky130_fd_pr__nfet_01v8_lvt  w=2      l=2     as=0.58    ad=0.58    ps=4.58    pd=4.58    $ matched to MAA
 XMPA   na    pb2   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.6    l=4     as=0.174   ad=0.174   ps=1.78    pd=1.78    $ load, about 0.3 uA
 
 * ----------------------------------------------------------------------------
 * Gm4, node A to ports
 * ----------------------------------------------------------------------------
 XMT4   t4    ik4   vss   vss  sky130_fd_pr__nfet_01v8      w=120    l=4     as=34.8    ad=34.8    ps=240.6   pd=240.6   $ tail, 1.5 x ik4
-XM4A   x4a   na    t4    vss  sky130_fd_pr__nfet_01v8_lvt  w=24     l=1     as=6.96    ad=6.96    ps=48.58   pd=48.58   $ gm4 160 uS, 7.5 uA, weak inversion
-XM4B   x4b   vcm   t4    vss  sky130_fd_pr__nfet_01v8_lvt  w=24     l=1     as=6.96    ad=6.96    ps=48.58   pd=48.58   $ matched to M4A
+XM4A   x4a   na    t4    vss  sky130_fd_pr__nfet_01v8_lvt  w=16     l=1.6   as=4.64    ad=4.64    ps=32.58   pd=32.58   $ gm4 140 uS, 7.5 uA, moderate inversion
+XM4B   x4b   vcm   t4    vss  sky130_fd_pr__nfet_01v8_lvt  w=16     l=1.6   as=4.64    ad=4.64    ps=32.58   pd=32.58   $ matched to M4A
 XMN4A  p1    vcn   x4a   vss  sky130_fd_pr__nfet_01v8_lvt  w=10     l=0.5   as=2.9     ad=2.9     ps=20.58   pd=20.58   $ cascode, isolates p1 from p2
 XMN4B  p2    vcn   x4b   vss  sky130_fd_pr__nfet_01v8_lvt  w=10     l=0.5   as=2.9     ad=2.9     ps=20.58   pd=20.58   $ cascode, isolates p1 from p2
 XMP4A  p1    pk4   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=16     l=9     as=4.64    ad=4.64    ps=32.58   pd=32.58   $ load, long for low gm/I
@@ -172,7 +159,12 @@ XC1b  nb    vss   sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ C1, 2.5 pF each
 XC1c  nb    vss   sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ C1, 2.5 pF each
 XC1d  nb    vss   sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ C1, 2.5 pF each
 
-* The estimated wire loads on na, nb, p1 and p2 were taken out when the core
-* was drawn, because the benches now simulate its extracted layout.
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+CWA   na    vss   20f $ estimated wire load
+CWB   nb    vss   50f $ estimated wire load
+CW1   p1    vss   30f $ estimated wire load
+CW2   p2    vss   30f $ estimated wire load
 
 .ends cmult_core

@@ -118,9 +118,6 @@ Two commands do all the work on a fresh machine:
 | `make` | builds the sequencer and runs every bench of the channel at the typical corner, printing its figures |
 | `make check` | builds everything, runs the pytest tests and runs `signoff run` on each configuration in `signoff/` |
 
-`make layout` draws the multiplier core into `build/layout/`, and
-`make picture` redraws `doc/cmult_core_layout.png` from it.
-
 `.ci/run` installs what the checks use and calls `make check`. The machine must
 provide ngspice 45 with d_cosim, Icarus Verilog, the sky130A PDK under
 `PDK_ROOT` and `signoff`.
@@ -129,7 +126,6 @@ provide ngspice 45 with d_cosim, Icarus Verilog, the sky130A PDK under
 
 | path | contents |
 |---|---|
-| layout/ | the Magic script that draws cmult_core, and the script that plots it |
 | spice/ | one hand-written subcircuit a block: csa, cmult_core, shaper_amp, fvf, servo, bias, ctrl_drv, and the parents shaper and channel |
 | rtl/wake_sequencer.sv | the wake-up sequencer |
 | benches/ | ngspice decks: ac, tune, noise, run, headroom, ymult, csa_loop, shaper_loop, buffer_loop, and the transducer model |
@@ -137,48 +133,3 @@ provide ngspice 45 with d_cosim, Icarus Verilog, the sky130A PDK under
 | tests/ | pytest tests of the extraction, their inputs, and planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes and the design review table |
-
-## 7 Layout
-
-Only the multiplier core is drawn. `layout/cmult_core.tcl` places the kit's
-device generators from a table of every device, with its size, fingers and
-nets, so a change of sizes is a change of that table. The Gm1 and Gm4 pairs
-form one common-centroid array and the Gm2 and Gm3 pairs another, each with a
-dummy at both ends, and every row of devices has a body tap strip below and
-above it inside one substrate guard ring. C1 and the three reference
-capacitors are placed below the ring. Each row has a channel of metal-4
-tracks, one for each of its nets, and the channels are joined by metal-3
-spines at the side. The tracks of na, nb, p1 and p2 are given extra space
-from their neighbours to keep coupling down.
-
-![cmult_core layout](doc/cmult_core_layout.png)
-
-The channel benches simulate the extracted core, with capacitance only, in
-place of the schematic and its estimated wire loads. `signoff/cmult_core.toml`
-signs off the drawn block alone. Its checks gave the following results.
-
-| check | result |
-|---|---|
-| DRC, KLayout deck and Magic rules | no violation |
-| LVS, Magic and Netgen | 103 devices and 10 ports match |
-| area | 56,637 um² |
-| wiring capacitance | 3,835 fF |
-
-The multiplier's figures from the ymult bench are given below for the
-extracted core and for the schematic without wire loads.
-
-| figure | tt | slow | fast |
-|---|---|---|---|
-| multiplier_q, extracted (≥ 10) | 39.8 | 73.1 | 17.6 |
-| multiplier_q, schematic | 27.9 | 40.8 | 15.4 |
-| Ceq, extracted | 49.7 pF | 49.6 pF | 51.6 pF |
-| Ceq, schematic | 47.3 pF | 47.9 pF | 48.4 pF |
-| node-A tank Q, extracted (≤ 5) | 2.72 | 3.29 | 2.34 |
-
-The extracted Ceq is about 5% above the schematic, mostly because Magic
-counts 0.43 pF of metal-4 to metal-3 overlap between the plates of C1,
-through the MIM top plate that lies between them, on top of the MIM devices
-themselves. With the extracted core the centre frequency at the slow corner
-is 151 to 171 kHz over the 20 mismatch samples (153 to 169 kHz on the
-schematic), below its 160 kHz limit, and the row is on the pending list. The planted layout fault (`tests/faults/layout_resistor_contact.patch`)
-leaves out the contacts on the reference resistor ends, and LVS catches it.
