@@ -125,19 +125,23 @@ let amp_gain     = mag(ac1.gain_run)
 * Above a few tens of MHz the forward path through Cf holds |A| near one,
 * so the gain-bandwidth product is read as |A| at 1 MHz times 1 MHz.
 
-meas ac f_cross_run   when mag_run = 1   fall = 1
-meas ac f_cross_reset when mag_reset = 1 fall = 1
-meas ac f_cross_joined when mag_joined = 1 fall = 1
-meas ac ph_cross_run   find phase_run   at = f_cross_run
-meas ac ph_cross_reset find phase_reset at = f_cross_reset
+meas ac f_cross_run     when mag_run = 1    fall = 1
+meas ac f_cross_reset   when mag_reset = 1  fall = 1
+meas ac f_cross_joined  when mag_joined = 1 fall = 1
+meas ac ph_cross_run    find phase_run    at = f_cross_run
+meas ac ph_cross_reset  find phase_reset  at = f_cross_reset
 meas ac ph_cross_joined find phase_joined at = f_cross_joined
 meas ac gain_200k      find amp_gain    at = 200e3
 meas ac gain_1meg      find amp_gain    at = 1e6
 
-let pm_run_deg   = 180 + ph_cross_run
-let pm_reset_deg = 180 + ph_cross_reset
+* cph unwraps from 1 Hz, so the margins are folded into -180 to 180 deg
+let pm_run_deg    = 180 + ph_cross_run
+let pm_reset_deg  = 180 + ph_cross_reset
 let pm_joined_deg = 180 + ph_cross_joined
-let pm_deg       = min(pm_run_deg, min(pm_reset_deg, pm_joined_deg))
+let pm_run_deg    = pm_run_deg - 360*floor((pm_run_deg + 180)/360)
+let pm_reset_deg  = pm_reset_deg - 360*floor((pm_reset_deg + 180)/360)
+let pm_joined_deg = pm_joined_deg - 360*floor((pm_joined_deg + 180)/360)
+let pm_deg        = min(pm_run_deg, min(pm_reset_deg, pm_joined_deg))
 let ugf_mhz      = f_cross_run / 1e6
 let a200         = gain_200k
 let gbw_mhz      = gain_1meg

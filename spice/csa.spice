@@ -52,8 +52,10 @@ xm1b    fb    inx   tail vss  sky130_fd_pr__nfet_01v8_lvt w=560   l=1.4   as=162
 xmt     tail  ntail vss  vss  sky130_fd_pr__nfet_01v8     w=120   l=1     as=34.8  ad=34.8  ps=240.58 pd=240.58 $ 300 uA, wide for low vdsat at slow
 
 * auxiliary pair, one twentieth of the main pair, nulls the offset from Caz.
-* Its reference is vcm, which holds still while vref lands after auto-zero.
-xm8a    fa    vcm   atail vss sky130_fd_pr__nfet_01v8_lvt w=28    l=1.4   as=8.12  ad=8.12  ps=56.58  pd=56.58  $ 1/20 of the main pair
+* Its reference is VCM_CSA, which holds still while vref lands after
+* auto-zero. VCM carries the multiplier's signal currents, and as the
+* reference it cut the gain at 200 kHz to a quarter.
+xm8a    fa    vcm_csa atail vss sky130_fd_pr__nfet_01v8_lvt w=28    l=1.4   as=8.12  ad=8.12  ps=56.58  pd=56.58  $ 1/20 of the main pair
 xm8b    fb    caz   atail vss sky130_fd_pr__nfet_01v8_lvt w=28    l=1.4   as=8.12  ad=8.12  ps=56.58  pd=56.58  $ 1/20 of the main pair
 xmta    atail ntail vss  vss  sky130_fd_pr__nfet_01v8     w=6     l=1     as=1.74  ad=1.74  ps=12.58  pd=12.58  $ 15 uA
 
