@@ -21,11 +21,15 @@ xmiri_n rst_on rst_b vss vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  as=0.2
 xmis_p  azs_b az_sample vdd vdd sky130_fd_pr__pfet_01v8  w=1     l=0.15  as=0.29  ad=0.29  ps=2.58   pd=2.58   $ logic
 xmis_n  azs_b az_sample vss vss sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  as=0.145 ad=0.145 ps=1.58   pd=1.58   $ logic
 
-* stand = rst and not conn, so the stand-in is out during auto-zero
-xmst_pa stand_b rst   vdd  vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15  as=0.29  ad=0.29  ps=2.58   pd=2.58   $ nand of rst and conn_b
+* stand = rst and not conn and en, so the stand-in is out during auto-zero.
+* It is also out while down, where its 90 pF on vref would stretch the
+* settling through the tie to 2 ms.
+xmst_pa stand_b rst   vdd  vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15  as=0.29  ad=0.29  ps=2.58   pd=2.58   $ nand of rst, conn_b and en
 xmst_pb stand_b conn_b vdd vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15  as=0.29  ad=0.29  ps=2.58   pd=2.58   $ logic
-xmst_na stand_b rst  sn    vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  as=0.29  ad=0.29  ps=2.58   pd=2.58   $ logic
-xmst_nb sn    conn_b vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  as=0.29  ad=0.29  ps=2.58   pd=2.58   $ logic
+xmst_pc stand_b en    vdd  vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15  as=0.29  ad=0.29  ps=2.58   pd=2.58   $ logic
+xmst_na stand_b rst  sn    vss  sky130_fd_pr__nfet_01v8     w=1.5   l=0.15  as=0.435 ad=0.435 ps=3.58   pd=3.58   $ stacked three
+xmst_nb sn    conn_b sm    vss  sky130_fd_pr__nfet_01v8     w=1.5   l=0.15  as=0.435 ad=0.435 ps=3.58   pd=3.58   $ logic
+xmst_nc sm    en    vss    vss  sky130_fd_pr__nfet_01v8     w=1.5   l=0.15  as=0.435 ad=0.435 ps=3.58   pd=3.58   $ logic
 xmsi_p  stand stand_b vdd  vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15  as=0.58  ad=0.58  ps=4.58   pd=4.58   $ logic, drives the stand-in gates
 xmsi_n  stand stand_b vss  vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  as=0.29  ad=0.29  ps=2.58   pd=2.58   $ logic
 
