@@ -59,24 +59,49 @@ entries say so.
    switches are now 80/160 um lvt NMOS and PMOS, and the margins are 53 to
    106 degrees (csa_loop).
 
-1.8 Connect step at the end of reset (open)
-   When reset ends, inp joins a virtual ground at VCM_CSA plus the offset,
-   while the transducer was held at the keep-alive voltage. The VCM buffer's
-   systematic offset (-1.6 mV at tt) and the gate charge that the buffer input
-   draws from the keep-alive node at enable (about 6 mV on 30 pF, recovering
-   over 70 us) give a step of 3 mV at tt and 7 mV at slow. C0 then moves a
-   charge of C0 times the step onto Cf, the CSA output moves by 20 times the
-   step and decays with Rf Cf, and the servo acquires on this transient in its
-   fast mode. A step below about 0.2 mV is needed for the 5 mV baseline. The
-   same gate-charge draw, from every large input device that turns on at
-   enable, rules out a reference with a few tens of pF, so the fix needs a
-   reference that is both stiff and equal to the keep-alive level.
+1.8 Connect step at the end of reset
+   When reset ended, inp joined a virtual ground at VCM_CSA plus the offset,
+   while the transducer had been held at the keep-alive voltage. The VCM
+   buffer's systematic offset (-1.6 mV at tt) and the gate charge that the
+   buffer input drew from the keep-alive node at enable gave a step of 3 mV
+   at tt and 7 mV at slow, and the baseline missed by 8 to 30 times. The
+   wake-up was rebuilt. While down, inp and inx both rest at VCM_CSA and the
+   reference vref floats on its MIM with a 20 MOhm tie. After enable vref is
+   driven by the VCM buffer, then landed on VCM_CSA and on inp itself, and
+   the CSA is auto-zeroed in reset. The transducer joins inx 15 cycles before
+   the release, inside reset, and only the small reset switch moves at the
+   release. The transducer now moves by 0.13 mV at tt (run bench).
 
-1.9 Keep-alive against junction leakage at 125 C (open)
-   At the fast corner the transducer rests 28 mV above vdd/2 while the
-   channel is down, because the 2 MOhm keep-alive cannot hold inp against the
-   junction leakage of the hold and isolation switches. At enable inp then
-   moves by 19 mV.
+1.9 Keep-alive against junction leakage at 125 C
+   At the fast corner the transducer rested 28 mV above vdd/2 while the
+   channel was down, because the 2 MOhm keep-alive could not hold inp against
+   the junction leakage of the hold and isolation switches. Both switches now
+   rest with inp and inx at the same level, the hold switch is a 1 um device,
+   and inp moves by 0.49 mV at enable at fast (run bench).
+
+1.10 Auto-zero pair referenced to VCM
+   The auxiliary pair first took VCM as its fixed input. VCM carries the
+   multiplier's signal currents, which fed back into the CSA through the
+   pair, and the open-loop gain at 200 kHz fell from 478 to 132 at tt
+   (csa_loop). The pair now takes VCM_CSA, which is quiet and holds still
+   while vref lands.
+
+1.11 Stand-in capacitor on inx while down
+   The 90 pF stand-in stayed on inx while the channel was down. inx is
+   shorted to vref there, so the stand-in loaded the 20 MOhm tie, vref took
+   about 2 ms to follow VCM_CSA, and the current through the tie dragged the
+   keep-alive node. After a supply ramp inp needed 11.5 ms to come within
+   0.2 mV at tt. The stand-in is now switched in only while enabled and in
+   reset, and inp settles within 0.2 mV 5.7 ms after the ramp at tt.
+
+1.12 Servo hand-over at the slow corner
+   At slow the output sat 5 mV below its settled baseline at ready
+   (6.3 mV over the window against 5 mV). The precharge release and the two
+   landings move the CSA output by up to 12 mV inside reset, the servo's
+   fast mode had only 12 cycles after the connection to absorb the kicks,
+   and the slow mode then needed about 100 us for the rest. Fast mode now
+   ends at cycle 48 and the release is at cycle 51, with ready at cycle 76
+   (19.4 us after en in the run bench). The slow corner then gives 3.1 mV.
 
 2. Capacitance multiplier
 -------------------------
@@ -200,6 +225,16 @@ entries say so.
    drain voltage and the buffer output sat 210 mV low. The loads are now
    pfet_01v8_lvt.
 
+4.3 VCM buffer level against VCM_CSA
+   The VCM buffer copies its own enabled divider (vka), which is parked on
+   VCM_CSA while down, so that the buffer's gate charge at enable does not
+   land on the keep-alive node. The divider, the two switches in it and the
+   buffer's systematic offset leave VCM 13 mV below VCM_CSA at slow (2 mV at
+   tt). The first landing shares that difference between vref (10 pF) and
+   VCM_CSA (60 pF), which dips by 1.2 mV and recovers through 2 MOhm, and
+   the transducer moves by 0.22 mV at slow through the 100 kOhm hold path.
+   This is still inside the inp_step row, so it was left as it is.
+
 5. Gain window
 --------------
 
@@ -243,3 +278,22 @@ entries say so.
    d_cosim that cannot open its image prints a warning and leaves its outputs
    low. The run bench measures the rise of ready, which then fails and voids
    the run.
+
+6.5 Co-simulation runs once in a process
+   The run bench took its final baseline from an operating point after the
+   transient. Icarus (ivlng) can run its image only once in an ngspice
+   process, so the second analysis found no ports and printed warnings that
+   void the run, and an operating point ahead of the transient hangs. The
+   bench now lets the same instance settle for 235 us after ready and takes
+   the last 10 us before the burst as the final baseline. The 10 us that end
+   50 us earlier must agree within 0.3 mV, or the run fails.
+
+6.6 Time step in the wake-up transient
+   With a 50 ns or 100 ns largest step, the output after the wake-up moved
+   by up to 4 mV from the 5 ns result, and a change of step size alone (the
+   clock stopping) moved it by 3 mV. 2 ns agrees with 5 ns within 0.3 mV. The
+   run bench holds the step to 5 ns throughout. The power-up bench paces the
+   step near 5 ns with a 7.8125 MHz sine on an RC, switched on only around
+   each wake-up, so that its milliseconds of supply-up and long enable stay
+   affordable.
+

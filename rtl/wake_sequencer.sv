@@ -9,10 +9,10 @@ module wake_sequencer #(
     parameter int AZ_SAMPLE    = 18,
     parameter int LAND_START   = 19,
     parameter int TOUCH_START  = 24,
-    parameter int CONNECT      = 30,
-    parameter int FAST_END     = 42,
-    parameter int RELEASE      = 45,
-    parameter int READY        = 72
+    parameter int CONNECT      = 36,
+    parameter int FAST_END     = 48,
+    parameter int RELEASE      = 51,
+    parameter int READY        = 76
 ) (
     input  logic clk,
     input  logic en,
