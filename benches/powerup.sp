@@ -71,22 +71,6 @@ Vburst2  b2      b3 sin(0 {qburst}  200k {t_en2 + 60u})
 Vbend2   b3      0  sin(0 {-qburst} 200k {t_en2 + 80u})
 
 * ----------------------------------------------------------------------------
-* Time-step pacing
-* ----------------------------------------------------------------------------
-* Each wake-up needs steps of about 5 ns (the run bench shows why), and the
-* supply-up and the long enable would take far too long at that step. An
-* RC driven by a 7.8125 MHz sine holds the step near 5 ns while its pair of
-* sources is running, and the pair cancels at the end of each window.
-Vpace1   pace    p1 sin(0 1  7.8125meg {t_en1 - 1u})
-Vpend1   p1      p2 sin(0 -1 7.8125meg {t_en1 - 1u + 633*128n})
-Vpace2   p2      p3 sin(0 1  7.8125meg {t_en2 - 1u})
-Vpend2   p3      p4 sin(0 -1 7.8125meg {t_en2 - 1u + 633*128n})
-Vpace3   p4      p5 sin(0 1  7.8125meg {t_en3 - 1u})
-Vpend3   p5      0  sin(0 -1 7.8125meg {t_en3 - 1u + 477*128n})
-Rpace    pace    pace_c 1k
-Cpace    pace_c  0      1p
-
-* ----------------------------------------------------------------------------
 * Sequencer
 * ----------------------------------------------------------------------------
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_sequencer.vvp"]
@@ -106,7 +90,7 @@ Xrx test out iref en k0 k1 k2 k3 rst_in pre_in fast_in azs_in azp_in
 .control
 set num_threads=1
 save v(out) v(en) v(ready) v(xrx.inp)
-tran 5n $&t_stop 0 500n
+tran 5n $&t_stop 0 1u
 
 * ----------------------------------------------------------------------------
 * Final baseline, end of the long enable

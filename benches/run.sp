@@ -109,10 +109,16 @@ let inp_move = abs(v(xrx.inp) - inp_before)*wake
 let inp_step_mv = vecmax(inp_move)*1e3
 print inp_step_mv
 
-* Settled, the current in Rf is all the leakage onto inx.
+* Settled, the current in Rf is the leakage onto inx plus the current that
+* moves the transducer (C0 + Cm = 220 pF) while vref still follows VCM_CSA
+* through its tie. The second part is taken off.
 meas tran rf_current avg @r.xrx.xchan.xcsa.xrf.rend1[i] from=250u to=260u
-let inx_leak_na = abs(rf_current)*1e9
-print inx_leak_na
+meas tran inp_earlier avg v(xrx.inp) from=200u to=210u
+meas tran inp_final avg v(xrx.inp) from=250u to=260u
+let ramp_current = 220e-12*(inp_final - inp_earlier)/50e-6
+let rf_current_na = abs(rf_current)*1e9
+let inx_leak_na = abs(rf_current - ramp_current)*1e9
+print rf_current_na inx_leak_na
 
 * ----------------------------------------------------------------------------
 * Burst gain

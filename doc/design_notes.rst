@@ -103,6 +103,25 @@ entries say so.
    ends at cycle 48 and the release is at cycle 51, with ready at cycle 76
    (19.4 us after en in the run bench). The slow corner then gives 3.1 mV.
 
+1.13 Enable pulse shorter than a clock
+   The VCM buffer switch first followed en itself. A 0.1 us enable pulse
+   connected vref to a buffer that had not started, the pulled-down vref
+   then returned its charge to VCM_CSA through the tie, and inp fell by
+   6.8 mV over the next 200 us. The wake-up that followed at the minimum off
+   time gave 5.5 mV at tt (power-up bench). The buffer switch now waits for
+   pre, which the sequencer holds low until the synchronised enable, so the
+   input pair's gate charge lands on Cref and the buffer restores it.
+
+1.14 Leakage into vref while down at 125 C
+   While down, the CSA output floats up to vdd at fast, and the lvt reset
+   switch and the 0.15 um Rf switches leaked 3.5 nA into inx and vref. vref
+   sat 70 mV above VCM_CSA and the tie current lifted VCM_CSA by 7 mV. After
+   enable that current stops, VCM_CSA relaxes over about 0.6 ms, and the
+   floating vref and the transducer follow it at 17 V/s. The switches are
+   now long regular-Vt devices (0.42/1 um for Rf, 4/0.5 um for the reset
+   path), which leaves 24 mV (1.2 nA). The remaining drift is recorded with
+   the run bench's leakage figure.
+
 2. Capacitance multiplier
 -------------------------
 

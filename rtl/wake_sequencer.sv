@@ -70,10 +70,13 @@ module wake_sequencer #(
     end
 
     // registered controls
+    // pre also connects the VCM buffer to vref, so it stays low until the
+    // synchronised enable. An enable pulse shorter than a clock then never
+    // drives vref from a buffer that has not started.
     always_ff @(posedge gated_clk or negedge en) begin
         if (!en) begin
             rst       <= 1'b1;
-            pre       <= 1'b1;
+            pre       <= 1'b0;
             fast      <= 1'b0;
             az_short  <= 1'b0;
             az_sample <= 1'b0;

@@ -41,22 +41,18 @@ Xconn_2p conn   conn_b  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 as=0.58 ad
 * ----------------------------------------------------------------------------
 * Reference switch gates, active low
 * ----------------------------------------------------------------------------
-* The buffer switch and the input short follow en itself as well as the
-* sequencer, because the bias starts on en before the synchroniser has seen
-* it. While down, vref floats on Cref and inx is shorted to it.
+* The input short follows en itself as well as the sequencer, so inx leaves
+* vref as soon as the bias starts. The buffer switch waits for pre, which
+* rises after the synchroniser, so the input pair's gate charge lands on
+* Cref first and the buffer restores it. While down, vref floats on Cref and
+* inx is shorted to it.
 Xen_n    en_b  en     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 Xen_p    en_b  en     vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 
-* buf_b = not (en and not (ref_keep or ref_touch or conn))
-Xfree_na free ref_keep_in  vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-Xfree_nb free ref_touch_in vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-Xfree_nc free conn_in      vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-Xfree_pa free ref_keep_in  free_x vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 as=0.73 ad=0.73 ps=5.62 pd=5.62 $ stacked three of the nor
-Xfree_pb free_x ref_touch_in free_y vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 as=0.73 ad=0.73 ps=5.62 pd=5.62
-Xfree_pc free_y conn_in    vdd    vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 as=0.73 ad=0.73 ps=5.62 pd=5.62
-Xbuf_na  buf_b free   buf_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ stacked pair of the nand
+* buf_b = not (pre and en)
+Xbuf_na  buf_b pre_in buf_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ stacked pair of the nand
 Xbuf_nb  buf_x en     vss   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-Xbuf_pa  buf_b free   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+Xbuf_pa  buf_b pre_in vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 Xbuf_pb  buf_b en     vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 
 * short_b = not (az_short or not en)
