@@ -118,9 +118,12 @@ entries say so.
    sat 70 mV above VCM_CSA and the tie current lifted VCM_CSA by 7 mV. After
    enable that current stops, VCM_CSA relaxes over about 0.6 ms, and the
    floating vref and the transducer follow it at 17 V/s. The switches are
-   now long regular-Vt devices (0.42/1 um for Rf, 4/0.5 um for the reset
-   path), which leaves 24 mV (1.2 nA). The remaining drift is recorded with
-   the run bench's leakage figure.
+   now longer (0.42/1 um for Rf, lvt 4/0.35 um and 4/0.35 um for the reset
+   path), which leaves 24 mV (1.2 nA). A regular-Vt reset nfet did as well
+   for leakage, but at slow it barely conducted with 0.81 V of gate drive,
+   and the baseline there rose to 8.5 mV. The remaining drift is taken out
+   of the run bench's leakage figure (0.05 nA at fast) and shows in the
+   current in Rf (1.4 nA at fast).
 
 2. Capacitance multiplier
 -------------------------

@@ -89,12 +89,13 @@ xcf     out   inx   sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6                    
 xrf     out   rfx   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=272                                                 $ Rf 2 MOhm, corner 8 kHz
 * While down, Rf and the reset path are opened, so the leakage of the idle
 * output, which floats up to vdd at 125 C, does not reach inx and vref. The
-* switches are long regular-Vt devices, because with lvt and 0.15 um the
-* tie carried 3.5 nA and vref sat 70 mV above VCM_CSA at fast.
+* switches are longer than minimum, because at 0.15 um the tie carried
+* 3.5 nA and vref sat 70 mV above VCM_CSA at fast. The reset nfet stays lvt,
+* since a regular-Vt one barely conducts at slow.
 xmf_n   rfx   en    inx  vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1     as=0.12  ad=0.12  ps=1.42   pd=1.42   $ long, for leakage while down
 xmf_p   rfx   en_b  inx  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=1     as=0.12  ad=0.12  ps=1.42   pd=1.42   $ long
 xrr     out   rr    vss  sky130_fd_pr__res_high_po  w=0.35 l=22                                                  $ 23 kOhm reset path, lead zero below 700 kHz
-xmr_n   rr    rst_on inx  vss  sky130_fd_pr__nfet_01v8     w=4     l=0.5   as=1.16  ad=1.16  ps=8.58   pd=8.58   $ regular Vt, long, for leakage while down
+xmr_n   rr    rst_on inx  vss  sky130_fd_pr__nfet_01v8_lvt w=4     l=0.35  as=1.16  ad=1.16  ps=8.58   pd=8.58   $ lvt for drive at 0.81 V, slow, 0.35 um for leakage
 xmr_p   rr    rst_b inx  vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.35  as=1.16  ad=1.16  ps=8.58   pd=8.58   $ with the nfet, a few kOhm at slow
 
 * ----------------------------------------------------------------------------
