@@ -53,13 +53,12 @@ Ven_src  en_src 0 pwl(0 0
 Ren      en_src en 50
 Cen      en     0  20f
 
-* The clock runs around each enable and stops while the channel is down and
-* in the middle of the long enable. Each start puts en at another phase of
-* the clock (25, 125 and 230 ns after a rising edge), and a rising edge
-* falls inside the short pulse.
+* The clock runs through each enable and stops while the channel is down.
+* Each start puts en at another phase of the clock (25, 125 and 230 ns after
+* a rising edge), and a rising edge falls inside the short pulse.
 Vclk0    clk_src c1 pulse(0 {vdd} {t_pulse - 1u + 40n} 2n 2n 123n 250n 8)
 Vclk1    c1      c2 pulse(0 {vdd} {t_en1 - 1u - 25n} 2n 2n 123n 250n 330)
-Vclk2    c2      c3 pulse(0 {vdd} {t_en2 - 1u - 125n} 2n 2n 123n 250n 330)
+Vclk2    c2      c3 pulse(0 {vdd} {t_en2 - 1u - 125n} 2n 2n 123n 250n 4810)
 Vclk3    c3      0  pulse(0 {vdd} {t_en3 - 1u - 230n} 2n 2n 123n 250n 250)
 Rclk     clk_src clk 50
 Cclk     clk     0   20f
@@ -111,7 +110,9 @@ end
 * Three wake-ups
 * ----------------------------------------------------------------------------
 * The short pulse must not raise ready, so the first rise of ready belongs
-* to the first full enable.
+* to the first full enable. The largest step is 1 us, so the steps are set
+* by the clock edges while enabled. Against the run bench's 5 ns steps this
+* reads up to about 1.3 mV apart.
 let half = vdd_level/2
 meas tran t_ready1 when v(ready)=half rise=1
 meas tran t_ready2 when v(ready)=half rise=2

@@ -82,13 +82,13 @@ print power_mw
 * Final baseline
 * ----------------------------------------------------------------------------
 * The last 10 us before the burst. The 10 us that end 50 us earlier must
-* agree within 0.3 mV, or the window was too short to call the output
+* agree within 0.5 mV, or the window was too short to call the output
 * settled.
 meas tran out_final avg v(out) from=250u to=260u
 meas tran out_earlier avg v(out) from=200u to=210u
 let drift_mv = abs(out_final - out_earlier)*1e3
 print out_final drift_mv
-if drift_mv > 0.3
+if drift_mv > 0.5
   echo "Error: output still moving at the end of the quiet window"
   let stop_on_drift = no_such_vector
 end

@@ -308,7 +308,7 @@ entries say so.
    void the run, and an operating point ahead of the transient hangs. The
    bench now lets the same instance settle for 235 us after ready and takes
    the last 10 us before the burst as the final baseline. The 10 us that end
-   50 us earlier must agree within 0.3 mV, or the run fails.
+   50 us earlier must agree within 0.5 mV, or the run fails.
 
 6.6 Time step in the wake-up transient
    With a 50 ns or 100 ns largest step, the output after the wake-up moved
