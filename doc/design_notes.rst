@@ -101,16 +101,21 @@ entries say so.
    fast mode had only 12 cycles after the connection to absorb the kicks,
    and the slow mode then needed about 100 us for the rest. Fast mode now
    ends at cycle 48 and the release is at cycle 51, with ready at cycle 76
-   (19.4 us after en in the run bench). The slow corner then gives 3.1 mV.
+   (19.4 us after en in the run bench). The slow corner then gives 3.1 mV,
+   and 2.3 mV with the switches of 1.14.
 
-1.13 Enable pulse shorter than a clock
+1.13 Enable pulse shorter than a clock (open)
    The VCM buffer switch first followed en itself. A 0.1 us enable pulse
    connected vref to a buffer that had not started, the pulled-down vref
    then returned its charge to VCM_CSA through the tie, and inp fell by
    6.8 mV over the next 200 us. The wake-up that followed at the minimum off
    time gave 5.5 mV at tt (power-up bench). The buffer switch now waits for
    pre, which the sequencer holds low until the synchronised enable, so the
-   input pair's gate charge lands on Cref and the buffer restores it.
+   input pair's gate charge lands on Cref and the buffer restores it. inp
+   still falls by 2.9 mV after the pulse and the next wake-up gives 6.0 mV,
+   because the stand-in and the reset switch also follow en and put charge
+   on inx, which the input short then shares with vref. They should wait for
+   the synchronised enable too.
 
 1.14 Leakage into vref while down at 125 C
    While down, the CSA output floats up to vdd at fast, and the lvt reset
@@ -124,6 +129,16 @@ entries say so.
    and the baseline there rose to 8.5 mV. The remaining drift is taken out
    of the run bench's leakage figure (0.05 nA at fast) and shows in the
    current in Rf (1.4 nA at fast).
+
+1.15 Servo hand-over under mismatch (open)
+   With five mismatch samples at tt, one wake-up left the output 5.6 mV
+   below its settled baseline at ready (7.8 mV over the window), while the
+   others gave 1.3 to 3.3 mV. The offset at ready follows the servo's fast
+   and slow input stages, which have independent random offsets, so the
+   hand-over at the end of fast mode leaves their difference on the output,
+   and the slow mode needs about 100 us to remove it. The sequencer cannot
+   hide it within 20 us. The servo needs one input stage for both modes, or
+   a fast stage trimmed to the slow one while the CSA is in reset.
 
 2. Capacitance multiplier
 -------------------------
