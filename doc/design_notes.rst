@@ -117,7 +117,7 @@ entries say so.
    on inx, which the input short then shares with vref. They should wait for
    the synchronised enable too.
 
-1.14 Leakage into vref while down at 125 C
+1.14 Leakage into vref while down at 125 C (open)
    While down, the CSA output floats up to vdd at fast, and the lvt reset
    switch and the 0.15 um Rf switches leaked 3.5 nA into inx and vref. vref
    sat 70 mV above VCM_CSA and the tie current lifted VCM_CSA by 7 mV. After
@@ -128,7 +128,9 @@ entries say so.
    for leakage, but at slow it barely conducted with 0.81 V of gate drive,
    and the baseline there rose to 8.5 mV. The remaining drift is taken out
    of the run bench's leakage figure (0.05 nA at fast) and shows in the
-   current in Rf (1.4 nA at fast).
+   current in Rf (1.4 nA at fast). In the power-up bench at fast the output
+   still moves by 0.78 mV in 100 us at the end of a 1.2 ms enable, so that
+   run is void (open).
 
 1.15 Servo hand-over under mismatch (open)
    With five mismatch samples at tt, one wake-up left the output 5.6 mV
