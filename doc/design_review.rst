@@ -156,3 +156,277 @@ covers it.
        ik^1.4 (design notes 2.9). f0 is centred between the corners with R1
        and Cf2.
      - centre_frequency row: 162 to 226 kHz over 60 samples
+
+3. Wake-up scheme of the revision
+---------------------------------
+
+The first cut's keep-alive scheme left a step of 3 to 19 mV on the
+transducer when it joined the virtual ground, against about 0.4 mV that the
+5 mV baseline allows. The revised scheme below was written down before it
+was built, and read by one reader who had only the specification and this
+section.
+
+While en is low, inp and inx are both held at VCM_CSA, inp through a hold
+switch and a 100 kOhm res_high_po and inx through its own switch, so the
+isolation switch between them carries no voltage. The CSA reference vref
+rests on its MIM capacitor Cref. Every bias mirror gate is clamped to its
+rail and the VCM buffer is off. Only the two enable-synchroniser flops see
+the 4 MHz clock, and the clock gate of the other flops is the third clocked
+cell.
+
+The sequencer counts 0.25 us cycles from the synchronised enable. The table
+gives the phases as planned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Phase
+     - Cycles
+     - Action
+   * - bias start
+     - 0 to 6
+     - Bias, CSA and multiplier start with the CSA in reset and a 90 pF
+       stand-in on inx. vref is driven by the VCM buffer, which absorbs the
+       gate charge of the input pair. Node B of the multiplier is
+       precharged.
+   * - auto-zero
+     - 6 to 16
+     - The reset switch opens, inx is shorted to vref, and the CSA output
+       drives an auxiliary input pair that stores the main pair's offset on
+       a MIM capacitor. The transducer is still held off.
+   * - first landing
+     - 16 to 22
+     - The reset switch closes and vref moves onto the keep-alive's driven
+       node ahead of the hold resistance. The servo enters its fast mode.
+   * - second landing
+     - 22 to 30
+     - vref connects to inp itself for the last 0.2 mV.
+   * - connection
+     - 30 to 45
+     - vref floats on Cref with a 10 to 40 MOhm tie to VCM_CSA. The hold
+       switch opens, the isolation switch closes and the stand-in is
+       switched out, all in reset. The servo leaves its fast mode at
+       cycle 42.
+   * - release
+     - 45
+     - Only the small reset switch opens.
+   * - ready
+     - 72
+     - ready rises 18 us after the synchronised enable.
+
+Dropping en clears every flop at once and returns every control to its down
+state. The budget at ready was 2.6 mV of ringing from a connection step of
+0.39 mV, 0.2 mV each from the landing on inp and the motional charge left at
+the release, 0.5 mV of reset switch charge, 0.3 mV of servo release step and
+0.7 mV of inx leakage tail, 4.5 mV in all.
+
+4. Findings on the revision
+---------------------------
+
+The table holds the findings of the plan's review of the revision (RR-1 to
+RR-17) and of the reading of the wake-up scheme above (WR-1 to WR-7). Each
+gives the failing case, the fix, and the row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 24 16 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - RR-1
+     - A bias current from a switched capacitor is zero at a DC operating
+       point, so every small-signal bench would read K twice too large while
+       the part works in transient.
+     - serious
+     - No clocked element in any bias. Gm1 and Gm4 take a bandgap voltage
+       across a res_high_po, Gm2 and Gm3 the bench current, all four pairs in
+       weak inversion.
+     - ac, tune, ymult, noise and loop benches
+     - Not yet run.
+   * - RR-2
+     - R C moves with temperature as well as process, so high R and C at 125 C
+       gave 137 to 145 kHz and low R and C at -40 C 256 to 276 kHz on the
+       first cut.
+     - serious
+     - f0 from the MIM alone. Unequal shaper time constants (tau1 about 5
+       tau2) to cut the gain's sensitivity to R C.
+     - centre_frequency, peak_gain and the crossed rows at slow 125 C, fast
+       -40 C and fast 1.62 V
+     - Not yet run.
+   * - RR-3
+     - A 1 mV connection step gives 5.3 to 6.2 mV at ready. With 0.2 mV sigma
+       of offset, five samples hold a 0.3 mV step with probability 0.49.
+     - major
+     - Auto-zero in reset, offset and switch charge at most 0.15 mV sigma.
+     - wake_baseline, inp_step and the five-sample rows
+     - Not yet run.
+   * - RR-4
+     - Settling vref onto inp from the buffer level moves the transducer by
+       0.14 to 0.3 mV within 0.3 us, with no budget line.
+     - major
+     - Two-step landing, first on the keep-alive's driven node, then on inp.
+       Budget line 0.2 mV.
+     - run bench, inp_step
+     - Not yet run.
+   * - RR-5
+     - A floating vref drifts with switch leakage; through 1 GOhm a 5 ms
+       enable leaves the transducer about 20 mV off.
+     - major
+     - PMOS switches with their n-well on vref and a 10 to 40 MOhm tie to
+       VCM_CSA.
+     - power-up bench, long-enable case
+     - Not yet run.
+   * - RR-6
+     - With the clock running while down, about 15 flops take 1.7 uA and the
+       disabled total reaches 5.7 uA.
+     - major
+     - Only the two synchroniser flops see the clock while down.
+     - current_disabled row and ``make seq-leakage``
+     - Not yet run.
+   * - RR-7
+     - Leakage on inx moves into Rf at the release, about 11 mV at the output
+       at fast with the first cut's 14 nA.
+     - minor
+     - inx leakage below 1 nA at 125 C and the servo acquiring before the
+       release.
+     - wake_baseline at fast
+     - Not yet run.
+   * - RR-8
+     - Equal currents in weak inversion force gm1 / gm2 = 2 at K = 4.
+     - minor
+     - K as a ratio of currents times fixed device ratios.
+     - ymult bench
+     - Not yet run.
+   * - RR-9
+     - Gm1 in weak inversion sees 44 mV at 0.6 Vpp with equal time constants,
+       about -32 dBc of HD3.
+     - minor
+     - Unequal time constants lower the voltage across the multiplier.
+     - thd stretch row (model)
+     - Not yet run.
+   * - RR-10
+     - With the servo at the summing node, the port offset current sets up to
+       19 mV between the ports and moves f0 to 239 to 242 kHz at fast, -40 C
+       and low C.
+     - serious
+     - Offset current kept out of R1. The ac bench prints the port difference,
+       held to 5 mV at the worst of 20 samples.
+     - port_difference row, centre rows
+     - Not yet run.
+   * - RR-11
+     - Connecting 2 to 2.5 us before the release leaves 6.7 to 8.3 fC of
+       motional charge on Cf.
+     - serious
+     - Connection 3.75 us (15 cycles) before the release, about 0.2 fC.
+     - run bench, five samples
+     - Not yet run.
+   * - RR-12
+     - inx leakage of 1 nA leaves 0.5 to 0.7 mV at ready, and a servo
+       acquiring after the release stores it.
+     - major
+     - Servo acquires in reset and stays slow through the release. inx leakage
+       at most 0.45 nA at 125 C.
+     - run bench at slow and fast, five samples
+     - Not yet run.
+   * - RR-13
+     - The voltage across the multiplier at 0.6 Vpp is 25 mV, not 18 mV.
+     - minor
+     - Figure corrected, about -44 dBc of third order at -40 C.
+     - thd stretch row (model)
+     - Not yet run.
+   * - RR-14
+     - gm1 / gm2 follows Ik and reaches 0.87 at the top code with low R.
+     - minor
+     - Restated as a node-B swing of at most 20 mV at every code.
+     - ymult bench
+     - Not yet run.
+   * - RR-15
+     - Output offset through Rf2 grows to 39 to 52 mV sigma, so the servo must
+       cover about 115 mV.
+     - minor
+     - Servo range restated.
+     - output_rest row
+     - Not yet run.
+   * - RR-16
+     - gm2 gm3 falls to 3.58e-9 S^2 at 125 C, under the 3.6e-9 target.
+     - minor
+     - gm3 = 22 uS.
+     - multiplier_tank and multiplier_q rows
+     - Not yet run.
+   * - RR-17
+     - The sequencer's leakage at 125 C is 1.0 to 1.8 uA and the clock gate is
+       a third clocked cell.
+     - minor
+     - Flop count capped, clock gate counted, leakage stated beside the row.
+     - current_disabled row, ``make seq-leakage``
+     - Not yet run.
+   * - WR-1
+     - The keep-alive is a 2 MOhm source, so inp (220 pF and more) needs 8.5
+       time constants, 4 to 15 ms, to come within 0.2 mV after supply-up, not
+       the planned 0.4 ms.
+     - serious
+     - State the supply-up time from the high-resistor corner, or precharge
+       VCM_CSA and inp during supply-up.
+     - power-up bench at slow
+     - Not yet run.
+   * - WR-2
+     - At the top of the gain row, 1 mV of step gives 8.4 mV at ready, so the
+       planned budget sums to 5.2 mV.
+     - major
+     - Auto-zero residual of 0.11 mV sigma, or ready a few cycles later.
+     - run bench at fast, five samples
+     - Not yet run.
+   * - WR-3
+     - The bias starts on en while the switches move on the synchronised copy,
+       so the input pair dumps its gate charge on VCM_CSA for 0.25 to 0.75 us,
+       and again at en fall and for short en pulses.
+     - major
+     - vref floats on Cref while down, or the bias starts from the
+       synchronised enable.
+     - wake-up at several clock phases and after a short en pulse
+     - Not yet run.
+   * - WR-4
+     - No minimum off time is given. A 0.6 pC ring leaves 85 mV at ready after
+       20 us off and 0.19 mV after 200 us.
+     - major
+     - State a minimum off time of at least 200 us after the last full-scale
+       echo.
+     - power-up bench, re-enable case
+     - Not yet run.
+   * - WR-5
+     - The first landing works by charge sharing only, so 5 mV of buffer
+       offset leaves 0.83 mV on 100 pF and 0.5 to 0.6 mV at the output.
+     - major
+     - Land on a node of at least 25 Cref, or have the buffer copy VCM_CSA.
+     - run bench at fast, five samples
+     - Not yet run.
+   * - WR-6
+     - When the hold switch opens, inp's leakage no longer flows through the
+       keep-alive, and VCM_CSA and vref move by the leakage times 2 MOhm.
+     - minor
+     - Leakage on inp and VCM_CSA at most 50 pA at 125 C, or tie vref to a
+       node that inp's leakage does not load.
+     - power-up bench, long-enable case at fast
+     - Not yet run.
+   * - WR-7
+     - The leakage-tail formula had the wrong units. The tail is I Rf2 Ceq /
+       Cf exp(-t / Rf Cf), 0.24 to 0.33 mV at ready for 0.45 nA.
+     - minor
+     - Formula corrected.
+     - run bench at fast
+     - Not yet run.
+
+The readers found these parts sound: K flat in temperature with all four
+pairs in weak inversion, the code span of 5:1 in K as 2.24:1 in current, the
+connection inside reset, the noise budget with the reference tie above
+about 15 MOhm, the bandgap's headroom at 1.62 V and -40 C, about 20 fC of
+motional charge per mV of step, 0.18 fC of motional charge at the release
+for a 0.39 mV step, the landing on inp (0.018 mV), the reset switch charge
+(0.16 mV at ready), ready at most 18.75 us after en, and the auto-zero loop
+(residual about 10 Vos / A, with Caz of at least 1 pF and A of at least 500
+at slow).
