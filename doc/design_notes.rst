@@ -142,6 +142,15 @@ entries say so.
    hide it within 20 us. The servo needs one input stage for both modes, or
    a fast stage trimmed to the slow one while the CSA is in reset.
 
+1.16 First wake-ups after supply-up at the slow corner (open)
+   At slow the power-up bench gave 33.7 mV after the first enable and
+   23.5 mV after the second, which follows an 80 us enable by the 200 us
+   minimum off time, while the wake-up after the 1.2 ms enable gave 2.5 mV.
+   In a down-state run inp is within 0.02 mV of its rest 8 ms after the
+   ramp at slow, so the supply-up time is not the cause. The short enable
+   pulse and the fall of a short enable are the suspects, and no run has
+   resolved them yet.
+
 2. Capacitance multiplier
 -------------------------
 
