@@ -130,7 +130,9 @@ entries say so.
    of the run bench's leakage figure (0.05 nA at fast) and shows in the
    current in Rf (1.4 nA at fast). In the power-up bench at fast the output
    still moves by 0.78 mV in 100 us at the end of a 1.2 ms enable, so that
-   run is void (open).
+   run is void (open). In the sign-off run of this revision the same
+   check voids the runs at slow (0.34 mV in 100 us) and fast (0.54 mV),
+   while tt gives 4.16, 3.96 and 2.93 mV for the three wake-ups.
 
 1.15 Servo hand-over under mismatch (open)
    With five mismatch samples at tt, one wake-up left the output 5.6 mV
@@ -149,7 +151,8 @@ entries say so.
    In a down-state run inp is within 0.02 mV of its rest 8 ms after the
    ramp at slow, so the supply-up time is not the cause. The short enable
    pulse and the fall of a short enable are the suspects, and no run has
-   resolved them yet.
+   resolved them yet. The sign-off run of this revision reads 33.4, 24.1
+   and 2.6 mV there against a baseline that it refuses (1.14).
 
 2. Capacitance multiplier
 -------------------------
@@ -213,6 +216,36 @@ entries say so.
    a VCM of a few kOhm at 5 MHz closes a second loop around the tank. 60 pF
    on VCM brings the tank Q to 4.2 / 6.0 / 3.1 (tt / slow / fast), and 120 pF
    only to 5.2 at slow. The slow figure stays above 5.
+
+2.11 Port-2 loop with the bandgap K and the drawn core (open)
+   A second line of work built architecture section 4 (a bandgap current
+   reference for the K-code DAC, the DAC rescaled, all four pairs in weak
+   inversion, R1 = 37.3 kOhm, Rf2 about 6 R1, the servo at port 2) and drew
+   this core in Magic. Combined with the wake-up of this revision, the run
+   bench at tt did not finish in 15 minutes, and a transient from the
+   enabled operating point showed node A ringing near 50 MHz and growing.
+   Gm1 senses port 2 and Gm4 drives it, so port 2, node A and whatever
+   holds port 2 form a loop. The ymult bench holds both ports with ideal
+   sources and the AC benches linearise around the unstable point, so none
+   of them showed it. Broken at the M1B gates of the extracted core, the
+   loop crossed unity at 56 to 62 MHz with -32 degrees (fast) and -43
+   degrees (tt) of margin: through R1 alone port 2 is a high impedance above
+   the band. Shunts on port 2 were tried (ngspice .ac and short transients
+   of that combination, extracted core): 1 pF to ground, -7 degrees at fast;
+   2 pF to ground, 0 degrees and 2 mV of ringing that did not decay at fast;
+   2 pF across R1, not settled at fast; 2 pF in series with 5 kOhm, 40 to 49
+   degrees, but the run bench's transient then slowed to picosecond steps
+   from the start of the servo's fast mode (6.1 us) and did not reach 7 us
+   in 7 minutes; 1 to 3 pF on node A, 26 to 58 degrees, but the node-A tank
+   Q rose from 3 to between 21 and 48 against 5. Every shunt on port 2 also
+   takes Cp2 / Ceq, about 3.5% of the gain above 100 kHz, and with it the
+   gain at 200 kHz at slow and the peak at fast and -40 C use the whole
+   gain window (0.376 and 0.622 V/pC after a retune of Rf2 and Cf2). That
+   line of work is therefore not in this revision, which keeps the core,
+   shaper and bias of the first cut. The fix needs node A damped inside the
+   core (a conductance with the node-A capacitance, so that the tank stays
+   low) before the core is drawn again, and a bench that breaks this loop
+   with the shaper attached.
 
 3. Shaper amplifier, buffer and servo
 -------------------------------------
@@ -345,3 +378,24 @@ entries say so.
    each wake-up, so that its milliseconds of supply-up and long enable stay
    affordable.
 
+
+7. Crossed corners
+------------------
+
+7.1 Each block's shortest bench at the crossings (open)
+   ``make crossings`` of this revision ran csa_loop, ymult, shaper_loop,
+   buffer_loop, headroom and ac once, without mismatch, at slow transistors
+   with low R and C (1.62 V, -40 C) and at fast transistors with high R and
+   C (1.62 V, 125 C), on the schematic. The CSA, shaper and buffer loops
+   held their rows (margins 81.6 / 71.5 / 63.2 degrees at the first and
+   63.0 / 82.1 / 62.0 degrees at the second; CSA gain at 200 kHz 585 and
+   337). Missed: the node-A tank Q was 9.0 against 5 at slow transistors
+   with low R and C; multiplier_q was 7.7 against 10 at fast transistors
+   with high R and C; headroom was -6.7 mV at the first (the FVF current
+   source, as at slow) and -124.8 mV at the second, where the Gm3 output
+   cascode MC3 leaves saturation. The ac bench gave peak gains of 0.531 and
+   0.476 V/pC but centres of 281 and 135 kHz, far outside 160 to 240 kHz,
+   because K in this revision follows the bench current and f0 follows
+   R C (section 2.11 describes the K law that would fix it and why it is
+   not in this revision). None of these was mended here; they stand in
+   signoff/pending under crossed_corners.

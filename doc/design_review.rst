@@ -226,7 +226,9 @@ the release, 0.5 mV of reset switch charge, 0.3 mV of servo release step and
 
 The table holds the findings of the plan's review of the revision (RR-1 to
 RR-17) and of the reading of the wake-up scheme above (WR-1 to WR-7). Each
-gives the failing case, the fix, and the row or run that covers it.
+gives the failing case, the fix, and the row or run that covers it. The
+results are from the ``signoff run signoff/channel.toml`` of this revision,
+on the schematic, unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -247,7 +249,9 @@ gives the failing case, the fix, and the row or run that covers it.
        across a res_high_po, Gm2 and Gm3 the bench current, all four pairs in
        weak inversion.
      - ac, tune, ymult, noise and loop benches
-     - Not yet run.
+     - Open. No bias in this revision is clocked. The bandgap reference and
+       the rescaled DAC were built on a separate line of work that is not in
+       this revision (design notes 2.11); K still follows the bench current.
    * - RR-2
      - R C moves with temperature as well as process, so high R and C at 125 C
        gave 137 to 145 kHz and low R and C at -40 C 256 to 276 kHz on the
@@ -257,14 +261,18 @@ gives the failing case, the fix, and the row or run that covers it.
        tau2) to cut the gain's sensitivity to R C.
      - centre_frequency, peak_gain and the crossed rows at slow 125 C, fast
        -40 C and fast 1.62 V
-     - Not yet run.
+     - Open. Not in this revision (design notes 2.11). make crossings of this
+       revision gives 281 and 135 kHz at the two crossings (design notes 7.1);
+       the crossed rows are not written.
    * - RR-3
      - A 1 mV connection step gives 5.3 to 6.2 mV at ready. With 0.2 mV sigma
        of offset, five samples hold a 0.3 mV step with probability 0.49.
      - major
      - Auto-zero in reset, offset and switch charge at most 0.15 mV sigma.
      - wake_baseline, inp_step and the five-sample rows
-     - Not yet run.
+     - Auto-zero built. wake_baseline is met on the nominal draw (1.50 / 2.27
+       / 1.41 mV at tt / slow / fast); the five-sample row misses with 7.8 /
+       8.7 / 6.4 mV, from the servo hand-over (design notes 1.15, pending).
    * - RR-4
      - Settling vref onto inp from the buffer level moves the transducer by
        0.14 to 0.3 mV within 0.3 us, with no budget line.
@@ -272,7 +280,9 @@ gives the failing case, the fix, and the row or run that covers it.
      - Two-step landing, first on the keep-alive's driven node, then on inp.
        Budget line 0.2 mV.
      - run bench, inp_step
-     - Not yet run.
+     - Built. inp_step is 0.107 / 0.258 / 0.586 mV on the nominal draw, at
+       most 0.65 mV over the five samples (run bench, this revision's sign-off
+       run).
    * - RR-5
      - A floating vref drifts with switch leakage; through 1 GOhm a 5 ms
        enable leaves the transducer about 20 mV off.
@@ -280,14 +290,17 @@ gives the failing case, the fix, and the row or run that covers it.
      - PMOS switches with their n-well on vref and a 10 to 40 MOhm tie to
        VCM_CSA.
      - power-up bench, long-enable case
-     - Not yet run.
+     - Built. The long-enable case of the power-up bench is met at tt (4.1 mV)
+       and slow (2.5 mV); at fast the run is void because the output still
+       drifts (see WR-6, pending).
    * - RR-6
      - With the clock running while down, about 15 flops take 1.7 uA and the
        disabled total reaches 5.7 uA.
      - major
      - Only the two synchroniser flops see the clock while down.
      - current_disabled row and ``make seq-leakage``
-     - Not yet run.
+     - Built. Disabled current 2.85 uA at fast on the transistors, plus 1.5 uA
+       of sequencer leakage at 125 C from Liberty (README, make seq-leakage).
    * - RR-7
      - Leakage on inx moves into Rf at the release, about 11 mV at the output
        at fast with the first cut's 14 nA.
@@ -295,20 +308,21 @@ gives the failing case, the fix, and the row or run that covers it.
      - inx leakage below 1 nA at 125 C and the servo acquiring before the
        release.
      - wake_baseline at fast
-     - Not yet run.
+     - Built. inx leakage 0.049 nA at fast (run bench); wake_baseline met at
+       fast on the nominal draw (1.41 mV).
    * - RR-8
      - Equal currents in weak inversion force gm1 / gm2 = 2 at K = 4.
      - minor
      - K as a ratio of currents times fixed device ratios.
      - ymult bench
-     - Not yet run.
+     - Open. Not in this revision (design notes 2.11).
    * - RR-9
      - Gm1 in weak inversion sees 44 mV at 0.6 Vpp with equal time constants,
        about -32 dBc of HD3.
      - minor
      - Unequal time constants lower the voltage across the multiplier.
      - thd stretch row (model)
-     - Not yet run.
+     - Open. The thd row reads the channel model, which is not built.
    * - RR-10
      - With the servo at the summing node, the port offset current sets up to
        19 mV between the ports and moves f0 to 239 to 242 kHz at fast, -40 C
@@ -317,14 +331,17 @@ gives the failing case, the fix, and the row or run that covers it.
      - Offset current kept out of R1. The ac bench prints the port difference,
        held to 5 mV at the worst of 20 samples.
      - port_difference row, centre rows
-     - Not yet run.
+     - Open. Not in this revision (design notes 2.11); the port_difference row
+       was written on that line of work and missed there (9.5 to 11.9 mV at
+       the worst of 20 samples).
    * - RR-11
      - Connecting 2 to 2.5 us before the release leaves 6.7 to 8.3 fC of
        motional charge on Cf.
      - serious
      - Connection 3.75 us (15 cycles) before the release, about 0.2 fC.
      - run bench, five samples
-     - Not yet run.
+     - Built. The transducer joins at cycle 36 and the reset releases at cycle
+       51 (run and power-up benches).
    * - RR-12
      - inx leakage of 1 nA leaves 0.5 to 0.7 mV at ready, and a servo
        acquiring after the release stores it.
@@ -332,39 +349,44 @@ gives the failing case, the fix, and the row or run that covers it.
      - Servo acquires in reset and stays slow through the release. inx leakage
        at most 0.45 nA at 125 C.
      - run bench at slow and fast, five samples
-     - Not yet run.
+     - Built. inx leakage 0.049 nA at fast; the samples still miss through the
+       servo hand-over (RR-3).
    * - RR-13
      - The voltage across the multiplier at 0.6 Vpp is 25 mV, not 18 mV.
      - minor
      - Figure corrected, about -44 dBc of third order at -40 C.
      - thd stretch row (model)
-     - Not yet run.
+     - Open. The thd row reads the channel model, which is not built.
    * - RR-14
      - gm1 / gm2 follows Ik and reaches 0.87 at the top code with low R.
      - minor
      - Restated as a node-B swing of at most 20 mV at every code.
      - ymult bench
-     - Not yet run.
+     - Open. Not in this revision (design notes 2.11).
    * - RR-15
      - Output offset through Rf2 grows to 39 to 52 mV sigma, so the servo must
        cover about 115 mV.
      - minor
      - Servo range restated.
      - output_rest row
-     - Not yet run.
+     - output_rest met over 20 samples at every corner (this revision's
+       sign-off run).
    * - RR-16
      - gm2 gm3 falls to 3.58e-9 S^2 at 125 C, under the 3.6e-9 target.
      - minor
      - gm3 = 22 uS.
      - multiplier_tank and multiplier_q rows
-     - Not yet run.
+     - Open. Not in this revision; multiplier_tank misses at slow (6.0,
+       pending).
    * - RR-17
      - The sequencer's leakage at 125 C is 1.0 to 1.8 uA and the clock gate is
        a third clocked cell.
      - minor
      - Flop count capped, clock gate counted, leakage stated beside the row.
      - current_disabled row, ``make seq-leakage``
-     - Not yet run.
+     - Built. 1.5 uA at 125 C from Liberty at 100 C times the kit's
+       off-current slope of 3.2 (make seq-leakage), stated in the README
+       beside the disabled-current row.
    * - WR-1
      - The keep-alive is a 2 MOhm source, so inp (220 pF and more) needs 8.5
        time constants, 4 to 15 ms, to come within 0.2 mV after supply-up, not
@@ -373,14 +395,19 @@ gives the failing case, the fix, and the row or run that covers it.
      - State the supply-up time from the high-resistor corner, or precharge
        VCM_CSA and inp during supply-up.
      - power-up bench at slow
-     - Not yet run.
+     - Supply-up time stated as at least 8 ms. At slow inp is within 0.02 mV
+       of its rest 8 ms after the ramp (power-up bench, down-state run); the
+       first wake-up still misses (33.7 mV at slow, 6.0 mV at tt), see design
+       notes 1.13 and 1.16 (pending).
    * - WR-2
      - At the top of the gain row, 1 mV of step gives 8.4 mV at ready, so the
        planned budget sums to 5.2 mV.
      - major
      - Auto-zero residual of 0.11 mV sigma, or ready a few cycles later.
      - run bench at fast, five samples
-     - Not yet run.
+     - Ready moved to cycle 76 and the CSA auto-zeroed. The nominal draw meets
+       wake_baseline at fast (1.41 mV); the five samples reach 6.4 mV at fast
+       (pending).
    * - WR-3
      - The bias starts on en while the switches move on the synchronised copy,
        so the input pair dumps its gate charge on VCM_CSA for 0.25 to 0.75 us,
@@ -389,7 +416,8 @@ gives the failing case, the fix, and the row or run that covers it.
      - vref floats on Cref while down, or the bias starts from the
        synchronised enable.
      - wake-up at several clock phases and after a short en pulse
-     - Not yet run.
+     - The VCM buffer switch waits for pre. A 0.1 us enable pulse still
+       disturbs the next wake-up (design notes 1.13, powerup_first pending).
    * - WR-4
      - No minimum off time is given. A 0.6 pC ring leaves 85 mV at ready after
        20 us off and 0.19 mV after 200 us.
@@ -397,14 +425,16 @@ gives the failing case, the fix, and the row or run that covers it.
      - State a minimum off time of at least 200 us after the last full-scale
        echo.
      - power-up bench, re-enable case
-     - Not yet run.
+     - Minimum off time stated as at least 200 us. The re-enable case gives
+       2.6 mV at tt and 23.5 mV at slow, and is void at fast (pending).
    * - WR-5
      - The first landing works by charge sharing only, so 5 mV of buffer
        offset leaves 0.83 mV on 100 pF and 0.5 to 0.6 mV at the output.
      - major
      - Land on a node of at least 25 Cref, or have the buffer copy VCM_CSA.
      - run bench at fast, five samples
-     - Not yet run.
+     - Not fixed. VCM sits 2 to 13 mV below VCM_CSA (design notes 4.3);
+       inp_step is still met.
    * - WR-6
      - When the hold switch opens, inp's leakage no longer flows through the
        keep-alive, and VCM_CSA and vref move by the leakage times 2 MOhm.
@@ -412,14 +442,16 @@ gives the failing case, the fix, and the row or run that covers it.
      - Leakage on inp and VCM_CSA at most 50 pA at 125 C, or tie vref to a
        node that inp's leakage does not load.
      - power-up bench, long-enable case at fast
-     - Not yet run.
+     - Confirmed at fast: after the 1.2 ms enable the output still moves by
+       0.78 mV in 100 us and the power-up bench voids its final baseline
+       (design notes 1.14, pending).
    * - WR-7
      - The leakage-tail formula had the wrong units. The tail is I Rf2 Ceq /
        Cf exp(-t / Rf Cf), 0.24 to 0.33 mV at ready for 0.45 nA.
      - minor
      - Formula corrected.
      - run bench at fast
-     - Not yet run.
+     - Formula corrected in the review; no file uses it.
 
 The readers found these parts sound: K flat in temperature with all four
 pairs in weak inversion, the code span of 5:1 in K as 2.24:1 in current, the

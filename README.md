@@ -19,8 +19,11 @@ follower (FVF) with a native follower device. Rf2 and Cf2 close the shaper loop
 from the FVF output, and a slow DC servo holds the output at mid-supply against
 the multiplier's port offset current. A bias block derives every current from
 the 10 uA bench reference, scales the Gm1 and Gm4 currents by the K code
-through four cascaded mirror stages, buffers VCM from an always-on keep-alive
-divider and powers the channel down.
+through four cascaded mirror stages, holds VCM_CSA on an always-on keep-alive
+divider, buffers VCM from a divider that is on only while enabled, and powers
+the channel down. In reset the CSA is auto-zeroed, its reference lands on the
+held transducer's level in two steps and then floats on its MIM, and the
+transducer joins 15 cycles before the release.
 
 ```
            en ──────────────────────────────────────► bias ◄── iref (10 uA), k[3:0]
@@ -51,9 +54,34 @@ The macro has the following ports. Supplies are 1.62 V to 1.98 V, -40 C to
 | ready | digital out | output valid |
 | vdd, vss | supply | |
 
-The sequencer asserts rst and pre for 24 cycles after the second clock edge
-that sees en, holds fast for 16 more cycles, and asserts ready on the 66th
-edge (16.35 us after en in the run bench).
+The timing of en and ready is given below. Cycles are periods of the 4 MHz
+clock, counted from the second clock edge that sees en high.
+
+| item | value |
+|---|---|
+| supply-up time, vdd within its range to the first rise of en | at least 8 ms |
+| minimum off time, fall of en to its next rise | at least 200 us |
+| en to ready | 76 cycles, 19.3 to 19.5 us (run and power-up benches) |
+| en low to every control in its down state | asynchronous |
+
+The supply-up time lets the 2 MOhm keep-alive bring the transducer (220 pF)
+within 0.2 mV of VCM_CSA at the high-resistor corner. The minimum off time
+assumes the last echo has decayed, so that the transducer rings by less than
+0.2 mV at the next enable.
+
+The sequencer's phases are listed below.
+
+| cycles | phase |
+|---|---|
+| on en | bias starts, CSA in reset with the 90 pF stand-in on inx |
+| 0 to 19 | multiplier precharge (pre), VCM buffer drives the CSA reference vref |
+| 4 to 48 | servo fast mode |
+| 10 to 19 | auto-zero of the CSA, offset sampled from cycle 10 to 18 |
+| 19 to 24 | vref on the keep-alive's driven node |
+| 24 to 36 | vref on inp |
+| 36 | transducer connected, vref floating on its MIM with a 20 MOhm tie |
+| 51 | reset released |
+| 76 | ready |
 
 ## 3 Results
 
@@ -66,40 +94,57 @@ are not met are listed in `signoff/pending` with their reasons.
 
 | row | limit | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
-| function_tt | 0.375 to 0.625 V/pC | 0.465 | | | run | met |
-| function | 0.375 to 0.625 V/pC | 0.465 | 0.376 | 0.606 | run | met |
-| centre_frequency | 160 to 240 kHz | 191 to 205 | 162 to 176 | 215 to 226 | ac | met |
+| function_tt | 0.375 to 0.625 V/pC | 0.474 | | | run | met |
+| function | 0.375 to 0.625 V/pC | 0.474 | 0.383 | 0.575 | run | met |
+| centre_frequency | 160 to 240 kHz | 192 to 204 | 163 to 177 | 216 to 224 | ac | met |
 | tuning_low | ≤ 140 kHz | 116 | | | tune | met |
-| tuning_high | ≥ 280 kHz | 394 | | | tune | met |
-| tuning_best | ≤ 5 % | 0.449 | 2.61 | 2.76 | tune | met |
-| multiplier_q | ≥ 10  | 19.6 | 26.8 | 12.7 | ymult | met |
-| peak_gain | 0.375 to 0.625 V/pC | 0.503 | 0.429 | 0.616 | ac | met |
-| noise | ≤ 5 fC | 1.82 | 1.69 | 2.01 | noise | met |
-| wake_ready | ≤ 20 us | 16.4 | 16.4 | 16.4 | run | met |
-| wake_baseline | ≤ 5 mV | 42.1 | 93 | 160 | run | pending |
-| power_enabled | ≤ 2.5 mW | 1.8 | | | run | met |
-| current_disabled | ≤ 5 uA | | | 2.28 | run | met |
-| csa_phase_margin | ≥ 50 deg | 58.1 | 80.5 | 53.5 | csa_loop | met |
-| shaper_phase_margin | ≥ 50 deg | 79.4 | 96 | 60.7 | shaper_loop | met |
-| buffer_phase_margin | ≥ 50 deg | 60 | 56.8 | 60.2 | buffer_loop | met |
+| tuning_high | ≥ 280 kHz | 393 | | | tune | met |
+| tuning_best | ≤ 5 % | 0.427 | 2.34 | 2.52 | tune | met |
+| multiplier_q | ≥ 10  | 19.8 | 27.3 | 12.8 | ymult | met |
+| peak_gain | 0.375 to 0.625 V/pC | 0.501 | 0.422 | 0.616 | ac | met |
+| noise | ≤ 5 fC | 2.80 | 2.49 | 3.28 | noise | met |
+| wake_ready | ≤ 20 us | 19.4 | 19.4 | 19.4 | run | met |
+| wake_baseline | ≤ 5 mV | 1.50 | 2.27 | 1.41 | run | met |
+| power_enabled | ≤ 2.5 mW | 1.81 | | | run | met |
+| current_disabled | ≤ 5 uA | | | 2.85 | run | met; with the sequencer's leakage, 4.5 uA (below) |
+| csa_phase_margin | ≥ 50 deg | 61.5 | 82.9 | 56.3 | csa_loop | met |
+| shaper_phase_margin | ≥ 50 deg | 79.5 | 96.2 | 60.8 | shaper_loop | met |
+| buffer_phase_margin | ≥ 50 deg | 59.9 | 56.8 | 60.2 | buffer_loop | met |
 | model_centre_frequency | ≤ 5 % | not built | not built | not built | model | pending |
 | sequencer_bench | ≤ 0  | not built | | | seq_bench | pending |
 | sequencer_violations | ≤ 0  | not built | | | seq_flow | pending |
 | sequencer_slack | ≥ 0 ns | not built | | | seq_flow | pending |
 | thd | ≤ -40 dBc | not built | not built | not built | model | stretch, not measured |
-| multiplier_q_band | ≥ 20  | 60.1 | 78.4 | 40.4 | ymult | stretch, met |
+| multiplier_q_band | ≥ 20  | 60.3 | 79.3 | 40.5 | ymult | stretch, met |
 | headroom | ≥ 100 mV | | -6.72 | | headroom | pending |
-| csa_gain_200k | ≥ 250  | 483 | 467 | 463 | csa_loop | met |
-| output_rest | ≤ 20 mV | 0.413 to 6.17 | 1 to 8.53 | 0.0469 to 4.27 | ac | met |
-| inp_step | ≤ 1 mV | 3.15 | 6.97 | 18.6 | run | pending |
-| miller_swing | ≥ 200 mV | 684 | 589 | 959 | shaper_loop | met |
-| multiplier_tank | ≤ 5  | 4.24 | 5.97 | 3.07 | ymult | pending |
+| csa_gain_200k | ≥ 250  | 478 | 463 | 459 | csa_loop | met |
+| output_rest | ≤ 20 mV | 4.48 to 13.8 | 8.81 to 18.3 | 0.82 to 10.2 | ac | met |
+| inp_step | ≤ 1 mV | 0.107 | 0.258 | 0.586 | run | met |
+| wake_mismatch | ≤ 5 mV | 1.31 to 7.81 | 2.13 to 8.71 | 1.14 to 6.37 | run | pending |
+| inp_step_mismatch | ≤ 1 mV | 0.104 to 0.186 | 0.213 to 0.493 | 0.501 to 0.651 | run | met |
+| powerup_first | ≤ 5 mV | 4.16 | void (33.4) | void (3.43) | powerup | pending |
+| powerup_reenable | ≤ 5 mV | 3.96 | void (24.1) | void (3.21) | powerup | pending |
+| powerup_long_enable | ≤ 5 mV | 2.93 | void (2.64) | void (3.38) | powerup | pending |
+| miller_swing | ≥ 200 mV | 692 | 599 | 965 | shaper_loop | met |
+| multiplier_tank | ≤ 5  | 4.27 | 6.06 | 3.08 | ymult | pending |
 
-The last six rows are the project's own, taken from the design review
-(`doc/design_review.rst`). The centre-frequency row and the output rest row run
-20 fixed-seed mismatch
-samples at each corner. The noise figure is the integrated output noise from
-50 kHz to 1 MHz divided by the peak gain, from `.noise`.
+The rows from headroom on are the project's own, taken from the design
+review (`doc/design_review.rst`). The centre-frequency and output rest rows run
+20 fixed-seed mismatch samples at each corner, and wake_mismatch and
+inp_step_mismatch five. The power-up bench refuses its final baseline when the
+output still moves at the end of the 1.2 ms enable (0.34 mV at slow and
+0.54 mV at fast in 100 us), so those runs are void and give no value; the
+figures in brackets are what that run printed against its refused baseline.
+The noise figure is the integrated output noise from 50 kHz to 1 MHz divided
+by the peak gain, from `.noise`.
+
+The disabled current on the transistors leaves out the sequencer, which runs
+as RTL in the benches. `make seq-leakage` synthesises it with
+sky130_fd_sc_hd and reads 0.90 uW of leakage at the hottest Liberty corner
+(100 C, 1.95 V), 0.46 uA; the kit's off-current slope from 100 C to 125 C
+(3.2 for both device types, from `flow/leak_slope.sp`) takes it to 1.5 uA at
+125 C, and the clock power of the same analysis (0.30 uW) adds 0.15 uA, so
+the macro draws about 4.5 uA disabled at fast against 5 uA.
 
 ## 4 Sign-off
 
@@ -128,7 +173,8 @@ provide ngspice 45 with d_cosim, Icarus Verilog, the sky130A PDK under
 |---|---|
 | spice/ | one hand-written subcircuit a block: csa, cmult_core, shaper_amp, fvf, servo, bias, ctrl_drv, and the parents shaper and channel |
 | rtl/wake_sequencer.sv | the wake-up sequencer |
-| benches/ | ngspice decks: ac, tune, noise, run, headroom, ymult, csa_loop, shaper_loop, buffer_loop, and the transducer model |
+| benches/ | ngspice decks: powerup, ac, tune, noise, run, headroom, ymult, csa_loop, shaper_loop, buffer_loop, the transducer model, and the crossed corners for `make crossings` |
+| flow/ | synthesis of the sequencer with sky130_fd_sc_hd and its leakage at 125 C for `make seq-leakage` |
 | python/twoport.py | two-port Y extraction of the multiplier from .ac data |
 | tests/ | pytest tests of the extraction, their inputs, and planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
