@@ -247,6 +247,74 @@ entries say so.
    low) before the core is drawn again, and a bench that breaks this loop
    with the shaper attached.
 
+   A later trial replaced the port-2 shunt of that line by a series RC from
+   node A to ground inside the core (0.5 pF with 11 kOhm). On the schematic it
+   gave the port-2 loop 60 to 87 degrees at the three corners and at -40 C, a
+   node-A tank Q of 4.6 to 4.8, and gave back the gain that the shunt takes.
+   Drawn into that core (DRC and LVS clean), the extracted core gave 18
+   degrees at fast and -40 C and a tank Q of 5.6 to 6.5 (2.1 MHz at tt),
+   against 3.3 and 3.6 at tt and slow with the shunt and no damper: the
+   damper's capacitor and the longer node-A wiring add to node A at the tank
+   frequency, where 11 kOhm does not damp. The run bench of that line, on the
+   schematic with the damper, still did not finish in 15 minutes. A 9 us
+   transient of its deck (ngspice, rusage) took 85 to 105 s against 5 s for
+   this revision's channel; without the bandgap reference 38 s, with 11.6
+   Newton iterations a time point against 3.4 when the first cut's core stands
+   in the same deck. The K line's run and power-up benches are therefore too
+   slow for sign-off in their present form, before any of their rows can be
+   judged: the weak-inversion core needs about three times the iterations, and
+   the bandgap reference about 2.5 times the time again. That line stays out
+   of this revision.
+
+2.12 Drawn first-cut core in the channel (open)
+   Drawn in Magic (the layout script of the K line, its table set to this
+   revision's sizes; DRC and LVS clean, 97 devices, 53,039 um²) and simulated
+   as its extracted netlist, the first cut's core oscillated: a 20 us
+   transient of the run bench's deck at tt showed 47 mV at 52 MHz on node A,
+   steady from the enable on. The loop of 2.11 is there in this core as well.
+   The port-2 loop bench of the K line gave 9 degrees at tt and no crossing
+   below 2 GHz at slow on the extracted core, and 37 / 19 / 47 degrees (tt /
+   slow / fast) on the schematic without its estimated wire loads; with those
+   loads a 9 us transient of the schematic channel showed no oscillation. Fix:
+   2 pF in series with 9 kOhm from port 2 to ground in the shaper. On the
+   extracted core the loop then has 61 / 62 / 61 degrees, and 59 degrees at
+   fast and -40 C, as the rows port_loop_margin and port_loop_margin_fast_cold
+   of that work showed. Tried first, extracted core (tt / slow / fast): 1 pF
+   with 5 kOhm, 40 / 44 / 37 degrees; 2 pF with 3 kOhm, 43 / 48 / 38; 2 pF
+   with 5 kOhm, 54 / 59 / 49; 2 pF with 7 kOhm, 59 / 62 / 57. The same 20 us
+   transient with the shunt shows 0.03 to 0.5 mV above 20 MHz on node A, and
+   the ac bench without mismatch gives peak gains of 0.499 / 0.417 / 0.616
+   V/pC and centres of 192 / 165 / 212 kHz, against 0.501 / 0.422 / 0.616 V/pC
+   on the schematic before.
+
+   Not in this revision: with the extracted core the run bench took about 6.5
+   minutes a run alone but 12 to more than 15 minutes under the sign-off's
+   eight parallel runs, and the power-up bench, with the clock stopped as in
+   6.7, 21 minutes alone at fast. A whole sign-off run of the channel took 44
+   and 52 minutes, and in the second one the run bench at tt and fast and 9 of
+   its 15 mismatch runs passed its 15-minute time-out, so its rows had no
+   value. The channel therefore keeps the schematic core with its estimated
+   wire loads, and the shunt, the retune and the layout wait until the
+   extracted channel fits the sign-off's time. The figures above and below are
+   from that work, on the extracted core.
+
+2.13 Centre and gain at slow with the drawn core (not in this revision)
+   With the drawn core and the port-2 shunt, the first sign-off run gave a
+   centre frequency of 158.8 to 216.2 kHz over the 60 mismatch samples (4
+   samples under 160 kHz at slow), tuning_best 6.3 % at slow against 5 %, and
+   a charge gain of 0.3751 V/pC at slow at 200 kHz, 0.03 % inside its row. The
+   extracted Ceq is 3 to 6 % above the schematic's, and the shunt takes a
+   small part of the current into port 2 near 200 kHz, so f0 and the gain at
+   200 kHz moved down at slow. Fix: Cf2 from 3.94 to 3.69 pF and Rf2 from 196
+   to 189 kOhm, which raise f0 by about 5 % and keep the fast peak gain inside
+   its row (ac bench without mismatch: 173 / 201 / 222 kHz and a fast peak of
+   0.621 V/pC). Rf2 at 188 kOhm with the same Cf2 gave 0.3748 V/pC at slow in
+   the run bench, under the row, and 189 kOhm gave 0.383 V/pC: the burst
+   amplitude of the run bench moves more with Rf2 than the .ac gain at 200 kHz
+   does (0.353 and 0.354 V/pC). The second sign-off run, with the retune, gave
+   166.6 to 226.6 kHz over the 60 samples, tuning_best 3.4 % and a fast peak
+   gain of 0.621 V/pC.
+
 3. Shaper amplifier, buffer and servo
 -------------------------------------
 
@@ -370,13 +438,30 @@ entries say so.
    50 us earlier must agree within 0.5 mV, or the run fails.
 
 6.6 Time step in the wake-up transient
-   With a 50 ns or 100 ns largest step, the output after the wake-up moved
-   by up to 4 mV from the 5 ns result, and a change of step size alone (the
-   clock stopping) moved it by 3 mV. 2 ns agrees with 5 ns within 0.3 mV. The
-   run bench holds the step to 5 ns throughout. The power-up bench paces the
-   step near 5 ns with a 7.8125 MHz sine on an RC, switched on only around
-   each wake-up, so that its milliseconds of supply-up and long enable stay
-   affordable.
+   With a 50 ns or 100 ns largest step, the output after the wake-up moved by
+   up to 4 mV from the 5 ns result, and a change of step size alone (the clock
+   stopping) moved it by 3 mV. 2 ns agrees with 5 ns within 0.3 mV. The run
+   bench holds the step to 5 ns throughout. The power-up bench allows 1 us
+   steps, so that its milliseconds of supply-up and long enable stay
+   affordable; while the channel is enabled its steps are set by the clock
+   edges, which run through each enable.
+
+6.7 Power-up bench time (open)
+   With the clock running through the whole 1.2 ms enable (4810 periods), the
+   power-up bench takes 13 to 24 minutes a corner, the longest run of the
+   sign-off. Tried: stopping the clock 90 us after the second enable, past its
+   ready and burst, and starting it again 130, 330 or 630 us before that
+   enable ends (after ready the sequencer gates its phase flops, and the clock
+   has no path into the analog part). At slow on the schematic the runs took
+   190, 318 and 436 s, and the drift over the last 100 us of the enable was
+   1.97, 0.47 and 0.16 mV, against 0.34 mV with the clock running; with 630 us
+   the wake-ups read 33.2 / 22.2 / 2.68 mV against 33.4 / 24.1 / 2.64 mV from
+   the refused run. At tt the 630 us variant gave 0.53 mV of drift, which the
+   bench refuses (0.2 mV), where the clock running throughout gave an accepted
+   run with 4.16 / 3.96 / 2.93 mV. The final baseline thus depends on the
+   clock's time steps by more than the bench allows, and the change was not
+   kept. Open: the power-up bench needs its final baseline read in a way that
+   does not depend on the step regime before it can be made shorter.
 
 
 7. Crossed corners
