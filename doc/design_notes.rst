@@ -267,25 +267,25 @@ entries say so.
    of this revision.
 
 2.12 Drawn first-cut core in the channel (open)
-   Drawn in Magic (the layout script of the K line, its table set to this
-   revision's sizes; DRC and LVS clean, 97 devices, 53,039 um²) and simulated
-   as its extracted netlist, the first cut's core oscillated: a 20 us
-   transient of the run bench's deck at tt showed 47 mV at 52 MHz on node A,
-   steady from the enable on. The loop of 2.11 is there in this core as well.
-   The port-2 loop bench of the K line gave 9 degrees at tt and no crossing
-   below 2 GHz at slow on the extracted core, and 37 / 19 / 47 degrees (tt /
-   slow / fast) on the schematic without its estimated wire loads; with those
-   loads a 9 us transient of the schematic channel showed no oscillation. Fix:
-   2 pF in series with 9 kOhm from port 2 to ground in the shaper. On the
-   extracted core the loop then has 61 / 62 / 61 degrees, and 59 degrees at
-   fast and -40 C, as the rows port_loop_margin and port_loop_margin_fast_cold
-   of that work showed. Tried first, extracted core (tt / slow / fast): 1 pF
-   with 5 kOhm, 40 / 44 / 37 degrees; 2 pF with 3 kOhm, 43 / 48 / 38; 2 pF
-   with 5 kOhm, 54 / 59 / 49; 2 pF with 7 kOhm, 59 / 62 / 57. The same 20 us
-   transient with the shunt shows 0.03 to 0.5 mV above 20 MHz on node A, and
-   the ac bench without mismatch gives peak gains of 0.499 / 0.417 / 0.616
-   V/pC and centres of 192 / 165 / 212 kHz, against 0.501 / 0.422 / 0.616 V/pC
-   on the schematic before.
+   Drawn in Magic (the K line's layout script, which is not in this revision,
+   with its table set to this revision's sizes; DRC and LVS clean, 97 devices,
+   53,039 um²) and simulated as its extracted netlist, the first cut's core
+   oscillated: a 20 us transient of the run bench's deck at tt showed 47 mV at
+   52 MHz on node A, steady from the enable on. The loop of 2.11 is there in
+   this core as well. The port-2 loop bench of the K line gave 9 degrees at tt
+   and no crossing below 2 GHz at slow on the extracted core, and 37 / 19 / 47
+   degrees (tt / slow / fast) on the schematic without its estimated wire
+   loads; with those loads a 9 us transient of the schematic channel showed no
+   oscillation. Fix: 2 pF in series with 9 kOhm from port 2 to ground in the
+   shaper. On the extracted core the loop then has 61 / 62 / 61 degrees, and
+   59 degrees at fast and -40 C, as the rows port_loop_margin and
+   port_loop_margin_fast_cold of that work showed. Tried first, extracted core
+   (tt / slow / fast): 1 pF with 5 kOhm, 40 / 44 / 37 degrees; 2 pF with 3
+   kOhm, 43 / 48 / 38; 2 pF with 5 kOhm, 54 / 59 / 49; 2 pF with 7 kOhm, 59 /
+   62 / 57. The same 20 us transient with the shunt shows 0.03 to 0.5 mV above
+   20 MHz on node A, and the ac bench without mismatch gives peak gains of
+   0.499 / 0.417 / 0.616 V/pC and centres of 192 / 165 / 212 kHz, against
+   0.501 / 0.422 / 0.616 V/pC on the schematic before.
 
    Not in this revision: with the extracted core the run bench took about 6.5
    minutes a run alone but 12 to more than 15 minutes under the sign-off's
@@ -295,8 +295,9 @@ entries say so.
    its 15 mismatch runs passed its 15-minute time-out, so its rows had no
    value. The channel therefore keeps the schematic core with its estimated
    wire loads, and the shunt, the retune and the layout wait until the
-   extracted channel fits the sign-off's time. The figures above and below are
-   from that work, on the extracted core.
+   extracted channel fits the sign-off's time. The figures of 2.12 and 2.13
+   come from that work (signoff sim without mismatch, unless a sample count is
+   given), on the extracted core where they do not say schematic.
 
 2.13 Centre and gain at slow with the drawn core (not in this revision)
    With the drawn core and the port-2 shunt, the first sign-off run gave a
