@@ -44,6 +44,8 @@ xcsa    inp    out    vcm    vcm_csa rst   conn   conn_b low    off    off
 +       off    off    ib_csa en     vdd    0      csa
 xmult   out    p2     vcm    bias_pre ik1 ik4 ib_mult en vdd 0 cmult_core
 xr1     p2     vcm    0      sky130_fd_pr__res_high_po w=1 l={r1_length}
+xcp2    p2     psn           sky130_fd_pr__cap_mim_m3_1 w={cp2_side} l={cp2_side}
+xrp2    psn    0      0      sky130_fd_pr__res_high_po w=1 l={rp2_length}
 
 * Test current into out. The feedback network sits inside the cell, so the
 * loop is not cut. Instead the loaded amplifier gain A = out/inx is taken

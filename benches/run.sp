@@ -52,6 +52,9 @@ Xrx test out iref en k0 k1 k2 k3 rst_in pre_in fast_in azs_in azp_in
 
 .control
 set num_threads=1
+* Gear's rule: the trapezoidal rule rings on the port-2 shunt and needs
+* about four times the Newton iterations a time point (design notes 6.8).
+option method=gear
 
 * ----------------------------------------------------------------------------
 * Wake-up, quiet window and burst

@@ -19,6 +19,8 @@ Ven  en  0 {vdd}
 * The multiplier's port 1 sits on the CSA output, a low impedance at VCM.
 Xmult vcm  mult vcm bias_pre ik1 ik4 ib_mult en vdd 0 cmult_core
 Xr1   mult inn  0 sky130_fd_pr__res_high_po w=1 l={r1_length}
+Xcp2  mult psn    sky130_fd_pr__cap_mim_m3_1 w={cp2_side} l={cp2_side}
+Xrp2  psn  0    0 sky130_fd_pr__res_high_po w=1 l={rp2_length}
 Xrf2  out  inn  0 sky130_fd_pr__res_high_po w=1 l={rf2_length}
 Xcf2  out  inn    sky130_fd_pr__cap_mim_m3_1 w={cf2_side} l={cf2_side}
 Cadc  out  0 5p

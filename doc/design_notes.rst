@@ -266,10 +266,10 @@ entries say so.
    the bandgap reference about 2.5 times the time again. That line stays out
    of this revision.
 
-2.12 Drawn first-cut core in the channel (open)
-   Drawn in Magic (the K line's layout script, which is not in this revision,
-   with its table set to this revision's sizes; DRC and LVS clean, 97 devices,
-   53,039 um²) and simulated as its extracted netlist, the first cut's core
+2.12 Drawn first-cut core in the channel
+   Drawn in Magic (layout/cmult_core.tcl, written for the K line and with its
+   table set to this revision's sizes; DRC and LVS clean, 97 devices, 53,039
+   um²) and simulated as its extracted netlist, the first cut's core
    oscillated: a 20 us transient of the run bench's deck at tt showed 47 mV at
    52 MHz on node A, steady from the enable on. The loop of 2.11 is there in
    this core as well. The port-2 loop bench of the K line gave 9 degrees at tt
@@ -279,7 +279,7 @@ entries say so.
    oscillation. Fix: 2 pF in series with 9 kOhm from port 2 to ground in the
    shaper. On the extracted core the loop then has 61 / 62 / 61 degrees, and
    59 degrees at fast and -40 C, as the rows port_loop_margin and
-   port_loop_margin_fast_cold of that work showed. Tried first, extracted core
+   port_loop_margin_fast_cold (port_loop bench) showed before Gear's rule. Tried first, extracted core
    (tt / slow / fast): 1 pF with 5 kOhm, 40 / 44 / 37 degrees; 2 pF with 3
    kOhm, 43 / 48 / 38; 2 pF with 5 kOhm, 54 / 59 / 49; 2 pF with 7 kOhm, 59 /
    62 / 57. The same 20 us transient with the shunt shows 0.03 to 0.5 mV above
@@ -287,19 +287,19 @@ entries say so.
    0.499 / 0.417 / 0.616 V/pC and centres of 192 / 165 / 212 kHz, against
    0.501 / 0.422 / 0.616 V/pC on the schematic before.
 
-   Not in this revision: with the extracted core the run bench took about 6.5
-   minutes a run alone but 12 to more than 15 minutes under the sign-off's
-   eight parallel runs, and the power-up bench, with the clock stopped as in
-   6.7, 21 minutes alone at fast. A whole sign-off run of the channel took 44
-   and 52 minutes, and in the second one the run bench at tt and fast and 9 of
-   its 15 mismatch runs passed its 15-minute time-out, so its rows had no
-   value. The channel therefore keeps the schematic core with its estimated
-   wire loads, and the shunt, the retune and the layout wait until the
-   extracted channel fits the sign-off's time. The figures of 2.12 and 2.13
-   come from that work (signoff sim without mismatch, unless a sample count is
-   given), on the extracted core where they do not say schematic.
+   With the extracted core the run bench first took about 6.5 minutes a run
+   alone and 12 to more than 15 minutes under the sign-off's eight parallel
+   runs, and whole sign-off runs of the channel took 44 and 52 minutes, so
+   that the run bench passed its 15-minute time-out at tt, at fast and in 9 of
+   its 15 mismatch runs. The cause was the integration rule with the shunt,
+   not the extracted netlist (6.8); with Gear's rule the core, the shunt, the
+   retune of 2.13 and the layout are in this revision, and every bench of
+   the channel simulates the extracted core. The figures of 2.12 and 2.13
+   come from signoff sim runs without mismatch, unless a sample count is
+   given, on the extracted core where they do not say schematic, before
+   Gear's rule; the README's results table gives this revision's sign-off run.
 
-2.13 Centre and gain at slow with the drawn core (not in this revision)
+2.13 Centre and gain at slow with the drawn core
    With the drawn core and the port-2 shunt, the first sign-off run gave a
    centre frequency of 158.8 to 216.2 kHz over the 60 mismatch samples (4
    samples under 160 kHz at slow), tuning_best 6.3 % at slow against 5 %, and

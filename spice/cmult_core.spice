@@ -159,12 +159,7 @@ XC1b  nb    vss   sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ C1, 2.5 pF each
 XC1c  nb    vss   sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ C1, 2.5 pF each
 XC1d  nb    vss   sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ C1, 2.5 pF each
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-CWA   na    vss   20f $ estimated wire load
-CWB   nb    vss   50f $ estimated wire load
-CW1   p1    vss   30f $ estimated wire load
-CW2   p2    vss   30f $ estimated wire load
+* The estimated wire loads on na, nb, p1 and p2 were taken out when the core
+* was drawn, because the benches now simulate its extracted layout.
 
 .ends cmult_core

@@ -7,8 +7,10 @@
 * ----------------------------------------------------------------------------
 * Global, so the loop benches load the amplifiers with the same values.
 .param r1_length  = 56.6  $ 18.8 kOhm, centres f0 between the slow and fast corners
-.param rf2_length = 602   $ 196 kOhm, sets the gain window between slow and fast
-.param cf2_side   = 44.2  $ 3.94 pF, tau2 = 0.76 us, near tau1
+.param rf2_length = 581   $ 189 kOhm, splits the gain window between the slow 200 kHz and fast peak rows
+.param cf2_side   = 42.8  $ 3.69 pF, tau2 = 0.69 us; raises f0 at slow, where the extracted Ceq put it under 160 kHz
+.param cp2_side   = 31.6  $ 2 pF port-2 shunt, see below
+.param rp2_length = 27    $ 9 kOhm in series with it
 
 .subckt shaper in out vcm pre fast ik1 ik4 ib_mult ib_amp ib_fvf ib_servo en
 + vdd vss
@@ -18,6 +20,13 @@
 * ----------------------------------------------------------------------------
 Xmult   in  port2 vcm pre ik1 ik4 ib_mult en vdd vss cmult_core
 XR1     port2 sum vss sky130_fd_pr__res_high_po w=1 l={r1_length}
+* Port 2 needs a low impedance above the band. Gm1 senses port 2 and Gm4
+* drives it, so port 2, node A and R1 close a loop that crosses unity near
+* 60 MHz; with the drawn core's wiring it has no margin and node A
+* oscillates at 52 MHz. The shunt takes the crossing down to 20 to 30 MHz,
+* and its resistor turns it into a zero there.
+XCp2    port2 psn sky130_fd_pr__cap_mim_m3_1 w={cp2_side} l={cp2_side} $ 2 pF; 1 pF with 5 kOhm leaves 37 degrees at fast
+XRp2    psn   vss vss sky130_fd_pr__res_high_po w=1 l={rp2_length} $ 9 kOhm; 5 kOhm leaves 49 degrees at fast
 
 * ----------------------------------------------------------------------------
 * Amplifier, buffer and feedback

@@ -1,0 +1,21 @@
+# ============================================================================
+# plot.py  --  PNG picture of a GDS layout
+# ============================================================================
+# $PYTHON_EXE layout/plot.py GDS PNG (needs the klayout module)
+import os
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+layers = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.load_layout(gds)
+view.load_layer_props(layers)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 900, 900)
+print(f"wrote {png} from {gds}")

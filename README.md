@@ -23,7 +23,10 @@ through four cascaded mirror stages, holds VCM_CSA on an always-on keep-alive
 divider, buffers VCM from a divider that is on only while enabled, and powers
 the channel down. In reset the CSA is auto-zeroed, its reference lands on the
 held transducer's level in two steps and then floats on its MIM, and the
-transducer joins 15 cycles before the release.
+transducer joins 15 cycles before the release. Gm1 senses port 2 of the
+multiplier and Gm4 drives it, so port 2 and node A close a loop through R1;
+2 pF in series with 9 kOhm from port 2 to ground keeps it stable with the drawn
+core (`doc/design_notes.rst`, 2.12). The multiplier core is drawn (section 7).
 
 ```
            en ──────────────────────────────────────► bias ◄── iref (10 uA), k[3:0]
@@ -88,9 +91,11 @@ The sequencer's phases are listed below.
 The table gives every row of the specification, with its limit and the worst
 figure over the sign-off corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C,
 res and cap high) and fast (ff, 1.98 V, 125 C, res and cap low). Every figure
-comes from the schematic, with junction areas and estimated wire loads, in the
-`signoff run signoff/channel.toml` of this revision (`make check`). Rows that
-are not met are listed in `signoff/pending` with their reasons.
+comes from the `signoff run signoff/channel.toml` of this revision
+(`make check`), which simulates the multiplier core as its extracted layout
+(capacitance only, section 7) and every other block as its schematic, with
+junction areas and estimated wire loads. Rows that are not met are listed in
+`signoff/pending` with their reasons.
 
 | row | limit | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
@@ -163,6 +168,10 @@ Two commands do all the work on a fresh machine:
 | `make` | builds the sequencer and runs every bench of the channel at the typical corner, printing its figures |
 | `make check` | builds everything, runs the pytest tests and runs `signoff run` on each configuration in `signoff/` |
 
+`make layout` draws the multiplier core into `build/layout/`, and
+`make picture` redraws `doc/cmult_core_layout.png` from it (with KLayout's
+Python module, `$PYTHON_EXE`).
+
 `.ci/run` installs what the checks use and calls `make check`. The machine must
 provide ngspice 45 with d_cosim, Icarus Verilog, the sky130A PDK under
 `PDK_ROOT` and `signoff`.
@@ -171,11 +180,60 @@ provide ngspice 45 with d_cosim, Icarus Verilog, the sky130A PDK under
 
 | path | contents |
 |---|---|
+| layout/ | the Magic script that draws cmult_core, and the script that plots it |
 | spice/ | one hand-written subcircuit a block: csa, cmult_core, shaper_amp, fvf, servo, bias, ctrl_drv, and the parents shaper and channel |
 | rtl/wake_sequencer.sv | the wake-up sequencer |
-| benches/ | ngspice decks: powerup, ac, tune, noise, run, headroom, ymult, csa_loop, shaper_loop, buffer_loop, the transducer model, and the crossed corners for `make crossings` |
+| benches/ | ngspice decks: powerup, ac, tune, noise, run, headroom, ymult, csa_loop, shaper_loop, port_loop, buffer_loop, the transducer model, the crossed corners for `make crossings`, and the script that judges the headroom run |
 | flow/ | synthesis of the sequencer with sky130_fd_sc_hd and its leakage at 125 C for `make seq-leakage` |
 | python/twoport.py | two-port Y extraction of the multiplier from .ac data |
-| tests/ | pytest tests of the extraction, their inputs, and planted faults |
+| tests/ | pytest tests of the two-port extraction and of the headroom device search, their inputs, and planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes and the design review table |
+
+## 7 Layout
+
+Only the multiplier core is drawn. `layout/cmult_core.tcl` places the kit's
+device generators from a table of every device, with its size, fingers and
+nets, so a change of sizes is a change of that table. The Gm1 and Gm4 pairs
+form one common-centroid array and the Gm2 and Gm3 pairs another, each with a
+dummy at both ends, and every row of devices has a body tap strip below and
+above it inside one substrate guard ring. C1 (four 2.5 pF MIM units) is
+placed below the ring. Each row has a channel of metal-4 tracks, one for each
+of its nets, and the channels are joined by metal-3 spines at the side. The
+tracks of na, nb, p1 and p2 are given extra space from their neighbours to
+keep coupling down. The picture is drawn by `make picture` from the built GDS.
+
+![cmult_core layout](doc/cmult_core_layout.png)
+
+Every bench of `signoff/channel.toml` simulates the extracted core, with
+capacitance only, in place of the schematic; the core's schematic carries no
+estimated wire loads any more. `signoff/cmult_core.toml` signs off the drawn
+block alone, and its `signoff run` of this revision gave the following
+results.
+
+| check | result |
+|---|---|
+| DRC, KLayout deck and Magic rules | no violation |
+| LVS, Magic and Netgen | 97 devices and 10 ports match |
+| extraction | 3,499 fF of wiring capacitance |
+| area | 53,039 um² |
+| multiplier_q (≥ 10), ymult on the extracted core | 25.2 / 38.2 / 14.6 (tt / slow / fast) |
+| planted fault `tests/faults/layout_gate_via.patch` (gate drops without their via to metal 3) | caught by LVS |
+
+The multiplier's figures from the ymult bench, without mismatch, are given
+below for the extracted core and for the schematic without wire loads
+(`signoff sim signoff/channel.toml ymult --corner C --samples 0`, with
+`--schematic` for the second).
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| multiplier_q, extracted | 25.2 | 38.2 | 14.6 |
+| multiplier_q, schematic | 20.0 | 27.6 | 13.0 |
+| Ceq, extracted | 43.1 pF | 43.6 pF | 46.7 pF |
+| Ceq, schematic | 41.4 pF | 42.5 pF | 43.9 pF |
+| node-A tank Q, extracted (≤ 5) | 3.15 | 3.91 | 2.63 |
+| node-A tank Q, schematic | 4.09 | 5.87 | 2.95 |
+
+The extracted core is not yet the final one: architecture section 4 (the
+bandgap K) changes its sizes, and that line is not in this revision
+(`doc/design_notes.rst`, 2.11).
