@@ -263,8 +263,9 @@ entries say so.
    in the same deck. The K line's run and power-up benches are therefore too
    slow for sign-off in their present form, before any of their rows can be
    judged: the weak-inversion core needs about three times the iterations, and
-   the bandgap reference about 2.5 times the time again. That line stays out
-   of this revision.
+   the bandgap reference about 2.5 times the time again. With Gear's rule
+   (6.8) that line's run bench at tt, with its port-2 shunt, still did not
+   finish in 15 minutes. That line stays out of this revision.
 
 2.12 Drawn first-cut core in the channel
    Drawn in Magic (layout/cmult_core.tcl, written for the K line and with its
@@ -315,6 +316,22 @@ entries say so.
    does (0.353 and 0.354 V/pC). The second sign-off run, with the retune, gave
    166.6 to 226.6 kHz over the 60 samples, tuning_best 3.4 % and a fast peak
    gain of 0.621 V/pC.
+
+2.14 Port 2 above vdd while down
+   While the channel is down, the lvt PMOS loads of Gm4 leak into port 2
+   (about 0.1 uA at fast, 125 C), and nothing sinks it: the shaper's
+   amplifier, the buffer and the servo are off. Port 2, the sum node, the
+   servo's output and injection nodes and, through Rf2, the output floated
+   at 1.94 to 2.00 V with vdd at 1.98 V, held only by forward-biased
+   junctions (the servo's clamp diode on its injection node among them), in
+   a 3 ms down-state transient of the power-up bench's deck at fast. The
+   wake-up therefore started from a state set by leakage, and Gear's rule
+   crawled through it (6.8). A 10 kOhm ideal switch from the output to vdd
+   did not help, since the leakage then crossed Rf2 and R1 and lifted port 2
+   above the output. Fix: a PMOS switch from port 2 to vdd, closed while en
+   is low (spice/shaper.spice, XMpd2). Port 2, the sum node and the servo's
+   nodes then sit at vdd while down, and the same 3 ms took 7.5 s with 1 us
+   steps against 194 s.
 
 3. Shaper amplifier, buffer and servo
 -------------------------------------
@@ -463,6 +480,46 @@ entries say so.
    clock's time steps by more than the bench allows, and the change was not
    kept. Open: the power-up bench needs its final baseline read in a way that
    does not depend on the step regime before it can be made shorter.
+
+
+6.8 Integration rule with the port-2 shunt
+   With the extracted core and the port-2 shunt, the run bench at tt took 20
+   minutes alone (ngspice rusage: 1.66 million Newton iterations for 124,000
+   time points, 13.4 a point), against under 3 minutes and 2.9 a point for
+   the schematic core without the shunt. The extracted netlist was not the
+   cause. Over the first 40 us of the deck at tt, the extracted core without
+   its 609 capacitors still needed 11.6 iterations a point, the schematic
+   core with the shunt 12.7, and the extracted core without the shunt 4.0.
+   The shunt is linear (ideal R and C gave the same, and so did R and C in
+   the other order). With Gear's rule the same 40 us took 3.1 iterations a
+   point (37 s against 148 s): the trapezoidal rule rings on the shunt's fast
+   mode and the Newton iterations follow that ringing. Gear's rule, however,
+   crawled through the powered-down state of the power-up bench: the
+   shaper's sum node, port 2 and the servo's nodes floated above vdd on
+   junction leakage (2.14) and wandered by millivolts from one point to the
+   next, and the steps fell to 73 ns against the 1 us limit (194 s for the
+   first 3 ms against 13 s with the trapezoidal rule). 1 TOhm from every node
+   to ground (rshunt), a larger truncation tolerance (trtol = 50) and a
+   switch holding the servo's integrator at vdd did not change that; holding
+   port 2 at vdd did (7.5 s for the 3 ms, 1 us steps), and that switch is
+   now part of the shaper (2.14). The trapezoidal rule with damping (ngspice
+   option xmu = 0.45) was tried as well: 2.7 iterations a point over the
+   first 40 us of the run bench, but 6.1 minutes for the whole run bench
+   against 4.5 with Gear's rule, and in the power-up bench at fast it read
+   0.29 mV of drift at the end of the long enable, which the bench refuses,
+   where Gear's rule read 0.03 mV. Both transient benches therefore use
+   Gear's rule.
+
+   Accuracy, run bench at tt on the schematic core without the shunt
+   (burst_vpc and baseline_mv): trapezoidal 0.4737 and 1.47 mV with the
+   bench's 5 ns step, 0.4726 and 1.45 mV with 2 ns and 0.4759 and 1.38 mV with
+   1 ns; Gear 0.4780 and 1.48 mV, 0.4818 and 1.51 mV, 0.4760 and 1.39 mV; the
+   damped rule 0.4789 and 2.01 mV with 5 ns (0.4790 and 1.44 mV with xmu =
+   0.49). With 1 ns the rules agree within 0.03 % and 0.01 mV, so the 5 ns
+   step carries about 1 % of the burst figure and 0.1 mV of the baseline with
+   either plain rule, and the damped rule 0.6 mV more baseline. On the
+   extracted core at tt with 5 ns: trapezoidal 0.4711 and 1.60 mV, Gear
+   0.4804 and 1.61 mV, damped 0.4810 and 1.33 mV.
 
 
 7. Crossed corners

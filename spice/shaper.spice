@@ -27,6 +27,11 @@ XR1     port2 sum vss sky130_fd_pr__res_high_po w=1 l={r1_length}
 * and its resistor turns it into a zero there.
 XCp2    port2 psn sky130_fd_pr__cap_mim_m3_1 w={cp2_side} l={cp2_side} $ 2 pF; 1 pF with 5 kOhm leaves 37 degrees at fast
 XRp2    psn   vss vss sky130_fd_pr__res_high_po w=1 l={rp2_length} $ 9 kOhm; 5 kOhm leaves 49 degrees at fast
+* While down, the lvt loads of Gm4 leak about 0.1 uA into port 2 at 125 C,
+* and the port-2, sum and servo nodes float on it above vdd with their
+* junctions forward biased. The switch holds them at vdd, where the wake-up
+* starts from one known state.
+XMpd2   port2 en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ a few mV at 0.1 uA; standard Vt, pA when open
 
 * ----------------------------------------------------------------------------
 * Amplifier, buffer and feedback

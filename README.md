@@ -40,6 +40,9 @@ transducer ─ inp ─► CSA ──── multiplier (Ceq) ──── R1 ─�
 While the channel is down and through the reset time, the transducer is held
 at VCM_CSA through 100 kOhm and kept off the amplifier input, so
 the amplifier wakes without disturbing the transducer's motional branch.
+Port 2 of the multiplier is held at vdd by a switch while the channel is
+down, so that the shaper's nodes do not float on leakage above vdd
+(`doc/design_notes.rst`, 2.14).
 
 ## 2 Ports
 
