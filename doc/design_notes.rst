@@ -522,6 +522,27 @@ entries say so.
    0.4804 and 1.61 mV, damped 0.4810 and 1.33 mV.
 
 
+6.9 Power-up bench on the extracted core (open)
+   With the extracted core, the port-2 shunt, the switch of 2.14 and Gear's
+   rule, the power-up bench took 24 minutes alone at fast (signoff sim) and
+   met its three rows there (1.88, 2.68 and 3.11 mV, 0.11 mV of drift at the
+   end of the long enable). In the whole sign-off run of this revision it
+   finished at fast in about 30 minutes, but at tt and slow it had not
+   finished after 45 minutes, and the whole run took 62 minutes. While the
+   channel is enabled the time steps stay near 2 ns against the bench's
+   1 us limit (a 60 us window of the run bench's deck at tt, extracted core,
+   with Gear's rule and that limit: median step 2 ns, 14,000 of 59,000 points
+   rejected); a larger truncation tolerance (trtol = 20) left that run
+   unchanged to the iteration, with a tighter reltol (1e-4) it had not
+   finished after half as long again and was stopped, and the power-up deck
+   at fast with the clock stopped in the long enable (6.7) had not finished
+   after 30 minutes beside a sign-off run and was stopped. The bench's limit is therefore
+   35 minutes, long enough for fast, so that the sign-off ends in about
+   35 minutes, and the rows at tt and slow have no value (pending). Open: a
+   power-up bench that fits the sign-off at every corner, for example the
+   long-enable case in a deck of its own that runs beside the other.
+
+
 7. Crossed corners
 ------------------
 

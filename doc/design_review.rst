@@ -227,8 +227,10 @@ the release, 0.5 mV of reset switch charge, 0.3 mV of servo release step and
 The table holds the findings of the plan's review of the revision (RR-1 to
 RR-17) and of the reading of the wake-up scheme above (WR-1 to WR-7). Each
 gives the failing case, the fix, and the row or run that covers it. The
-results are from the ``signoff run signoff/channel.toml`` of this revision,
-on the schematic, unless the entry names another run.
+results are from the ``signoff run signoff/channel.toml`` of the revision
+before the core was drawn, on the schematic core, unless the entry names the
+extracted core or another run; the README's results table gives this
+revision's figures.
 
 .. list-table::
    :header-rows: 1
@@ -261,9 +263,11 @@ on the schematic, unless the entry names another run.
        tau2) to cut the gain's sensitivity to R C.
      - centre_frequency, peak_gain and the crossed rows at slow 125 C, fast
        -40 C and fast 1.62 V
-     - Open. Not in this revision (design notes 2.11). make crossings of this
-       revision gives 281 and 135 kHz at the two crossings (design notes 7.1);
-       the crossed rows are not written.
+     - Open. Not in this revision (design notes 2.11). The crossed rows are
+       written: the centre is 138.9 to 145.4 kHz at slow and 125 C and 261.0
+       to 280.3 kHz at fast and -40 C (both pending), 219.0 to 229.8 kHz at
+       fast and 1.62 V; the peak gains there, 0.470 / 0.575 / 0.603 V/pC, are
+       met (extracted core).
    * - RR-3
      - A 1 mV connection step gives 5.3 to 6.2 mV at ready. With 0.2 mV sigma
        of offset, five samples hold a 0.3 mV step with probability 0.49.
@@ -376,8 +380,9 @@ on the schematic, unless the entry names another run.
      - minor
      - gm3 = 22 uS.
      - multiplier_tank and multiplier_q rows
-     - Open. Not in this revision; multiplier_tank misses at slow (6.0,
-       pending).
+     - Open for the K law, which is not in this revision. On the extracted
+       core multiplier_tank is met (3.15 / 3.91 / 2.63 at tt / slow / fast)
+       and multiplier_q is 14.6 at fast.
    * - RR-17
      - The sequencer's leakage at 125 C is 1.0 to 1.8 uA and the clock gate is
        a third clocked cell.
@@ -462,3 +467,47 @@ for a 0.39 mV step, the landing on inp (0.018 mV), the reset switch charge
 (0.16 mV at ready), ready at most 18.75 us after en, and the auto-zero loop
 (residual about 10 Vos / A, with Caz of at least 1 pF and A of at least 500
 at slow).
+
+5. Findings from the drawn core
+-------------------------------
+
+The drawn multiplier core, simulated as its extracted netlist in the channel
+benches, showed the cases below, which no review had named. Results are from
+the ``signoff run signoff/channel.toml`` of this revision (extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 24 16 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - LR-1
+     - Gm1 senses port 2 and Gm4 drives it, so port 2, node A and R1 close a
+       loop. Through R1 alone port 2 is a high impedance above the band, and
+       with the drawn core's wiring the loop had no margin: node A oscillated
+       with 47 mV at 52 MHz from the enable on (20 us transient of the run
+       bench's deck at tt). The ymult bench holds both ports with ideal
+       sources and the AC benches linearise around the operating point, so
+       none of them showed it.
+     - serious
+     - 2 pF in series with 9 kOhm from port 2 to ground; a bench that breaks
+       the loop at the M1B gates with the shaper attached (design notes 2.12).
+     - port_loop_margin, port_loop_margin_fast_cold (port_loop bench)
+     - Met: 61.3 / 61.5 / 60.5 degrees (tt / slow / fast) and 58.7 degrees at
+       fast and -40 C, against 30.
+   * - LR-2
+     - While down, the lvt loads of Gm4 leak about 0.1 uA into port 2 at
+       125 C and nothing sinks it, so port 2, the sum node, the servo's nodes
+       and the output float above vdd on forward-biased junctions, and the
+       wake-up starts from a state set by leakage.
+     - minor
+     - A PMOS switch holds port 2 at vdd while en is low (design notes 2.14).
+     - power-up and run benches, current_disabled
+     - Built. The power-up bench at fast met its three rows (1.88 / 2.68 /
+       3.11 mV) with 0.11 mV of drift at the end of the long enable; tt and
+       slow did not finish in the sign-off's time (design notes 6.9).
+       current_disabled 2.91 uA at fast.

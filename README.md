@@ -102,47 +102,56 @@ junction areas and estimated wire loads. Rows that are not met are listed in
 
 | row | limit | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
-| function_tt | 0.375 to 0.625 V/pC | 0.474 | | | run | met |
-| function | 0.375 to 0.625 V/pC | 0.474 | 0.383 | 0.575 | run | met |
-| centre_frequency | 160 to 240 kHz | 192 to 204 | 163 to 177 | 216 to 224 | ac | met |
-| tuning_low | ≤ 140 kHz | 116 | | | tune | met |
-| tuning_high | ≥ 280 kHz | 393 | | | tune | met |
-| tuning_best | ≤ 5 % | 0.427 | 2.34 | 2.52 | tune | met |
-| multiplier_q | ≥ 10  | 19.8 | 27.3 | 12.8 | ymult | met |
-| peak_gain | 0.375 to 0.625 V/pC | 0.501 | 0.422 | 0.616 | ac | met |
-| noise | ≤ 5 fC | 2.80 | 2.49 | 3.28 | noise | met |
+| function_tt | 0.375 to 0.625 V/pC | 0.481 | | | run | met, 28 % above the minimum |
+| function | 0.375 to 0.625 V/pC | 0.481 | 0.3755 | 0.584 | run | met; 0.1 % above the minimum at slow, 7 % under the maximum at fast |
+| centre_frequency | 160 to 240 kHz | 195 to 207 | 167 to 180 | 217 to 227 | ac | met; 4.2 % above 160 at slow, 5.5 % under 240 at fast |
+| tuning_low | ≤ 140 kHz | 118 | | | tune | met |
+| tuning_high | ≥ 280 kHz | 379 | | | tune | met |
+| tuning_best | ≤ 5 % | 0.56 | 1.78 | 3.45 | tune | met |
+| multiplier_q | ≥ 10  | 25.2 | 38.2 | 14.6 | ymult | met |
+| peak_gain | 0.375 to 0.625 V/pC | 0.503 | 0.422 | 0.621 | ac | met; 12 % above the minimum at slow, 0.6 % under the maximum at fast |
+| noise | ≤ 5 fC | 2.79 | 2.49 | 3.28 | noise | met |
 | wake_ready | ≤ 20 us | 19.4 | 19.4 | 19.4 | run | met |
-| wake_baseline | ≤ 5 mV | 1.50 | 2.27 | 1.41 | run | met |
+| wake_baseline | ≤ 5 mV | 1.41 | 1.49 | 1.37 | run | met |
 | power_enabled | ≤ 2.5 mW | 1.81 | | | run | met |
-| current_disabled | ≤ 5 uA | | | 2.85 | run | met; with the sequencer's leakage, 4.5 uA (below) |
-| csa_phase_margin | ≥ 50 deg | 61.5 | 82.9 | 56.3 | csa_loop | met |
-| shaper_phase_margin | ≥ 50 deg | 79.5 | 96.2 | 60.8 | shaper_loop | met |
+| current_disabled | ≤ 5 uA | | | 2.91 | run | met; with the sequencer's leakage, 4.6 uA (below) |
+| csa_phase_margin | ≥ 50 deg | 61.4 | 86.4 | 55.9 | csa_loop | met |
+| shaper_phase_margin | ≥ 50 deg | 78.2 | 95.1 | 59.4 | shaper_loop | met |
 | buffer_phase_margin | ≥ 50 deg | 59.9 | 56.8 | 60.2 | buffer_loop | met |
 | model_centre_frequency | ≤ 5 % | not built | not built | not built | model | pending |
 | sequencer_bench | ≤ 0  | not built | | | seq_bench | pending |
 | sequencer_violations | ≤ 0  | not built | | | seq_flow | pending |
 | sequencer_slack | ≥ 0 ns | not built | | | seq_flow | pending |
 | thd | ≤ -40 dBc | not built | not built | not built | model | stretch, not measured |
-| multiplier_q_band | ≥ 20  | 60.3 | 79.3 | 40.5 | ymult | stretch, met |
+| multiplier_q_band | ≥ 20  | 91.2 | 127 | 56.8 | ymult | stretch, met |
 | headroom | ≥ 100 mV | | -6.72 | | headroom | pending |
-| csa_gain_200k | ≥ 250  | 478 | 463 | 459 | csa_loop | met |
-| output_rest | ≤ 20 mV | 4.48 to 13.8 | 8.81 to 18.3 | 0.82 to 10.2 | ac | met |
-| inp_step | ≤ 1 mV | 0.107 | 0.258 | 0.586 | run | met |
-| wake_mismatch | ≤ 5 mV | 1.31 to 7.81 | 2.13 to 8.71 | 1.14 to 6.37 | run | pending |
-| inp_step_mismatch | ≤ 1 mV | 0.104 to 0.186 | 0.213 to 0.493 | 0.501 to 0.651 | run | met |
-| powerup_first | ≤ 5 mV | 4.16 | void (33.4) | void (3.43) | powerup | pending |
-| powerup_reenable | ≤ 5 mV | 3.96 | void (24.1) | void (3.21) | powerup | pending |
-| powerup_long_enable | ≤ 5 mV | 2.93 | void (2.64) | void (3.38) | powerup | pending |
+| port_loop_margin | ≥ 30 deg | 61.3 | 61.5 | 60.5 | port_loop | met |
+| port_loop_margin_fast_cold | ≥ 30 deg | | | 58.7 (-40 C) | port_loop | met |
+| csa_gain_200k | ≥ 250  | 479 | 464 | 459 | csa_loop | met |
+| output_rest | ≤ 20 mV | 3.85 to 12.1 | 7.98 to 16.5 | 0.19 to 8.34 | ac | met |
+| inp_step | ≤ 1 mV | 0.112 | 0.255 | 0.588 | run | met |
+| wake_mismatch | ≤ 5 mV | 1.38 to 5.81 | 2.20 to 6.80 | 1.61 to 3.77 | run | pending |
+| inp_step_mismatch | ≤ 1 mV | 0.103 to 0.196 | 0.210 to 0.495 | 0.520 to 0.662 | run | met |
+| powerup_first | ≤ 5 mV | no value | no value | 1.88 | powerup | pending |
+| powerup_reenable | ≤ 5 mV | no value | no value | 2.68 | powerup | pending |
+| powerup_long_enable | ≤ 5 mV | no value | no value | 3.11 | powerup | pending |
 | miller_swing | ≥ 200 mV | 692 | 599 | 965 | shaper_loop | met |
-| multiplier_tank | ≤ 5  | 4.27 | 6.06 | 3.08 | ymult | pending |
+| multiplier_tank | ≤ 5  | 3.15 | 3.91 | 2.63 | ymult | met |
+| centre_frequency_slow_hot | 160 to 240 kHz | | 139 to 145 (125 C) | | ac | pending, 13 % under 160 |
+| peak_gain_slow_hot | 0.375 to 0.625 V/pC | | 0.470 (125 C) | | ac | met, 25 % above the minimum |
+| centre_frequency_fast_cold | 160 to 240 kHz | | | 261 to 280 (-40 C) | ac | pending, 17 % over 240 |
+| peak_gain_fast_cold | 0.375 to 0.625 V/pC | | | 0.575 (-40 C) | ac | met, 8 % under the maximum |
+| centre_frequency_fast_low_supply | 160 to 240 kHz | | | 219 to 230 (1.62 V) | ac | met, 4.2 % under 240 |
+| peak_gain_fast_low_supply | 0.375 to 0.625 V/pC | | | 0.603 (1.62 V) | ac | met, 3.5 % under the maximum |
 
 The rows from headroom on are the project's own, taken from the design
 review (`doc/design_review.rst`). The centre-frequency and output rest rows run
 20 fixed-seed mismatch samples at each corner, and wake_mismatch and
-inp_step_mismatch five. The power-up bench refuses its final baseline when the
-output still moves at the end of the 1.2 ms enable (0.34 mV at slow and
-0.54 mV at fast in 100 us), so those runs are void and give no value; the
-figures in brackets are what that run printed against its refused baseline.
+inp_step_mismatch five. The last six rows hold the centre and the peak gain at
+the crossed conditions: the corner's transistors, R and C with the other end
+of the temperature range, or with the lowest supply. The power-up bench on
+the extracted core did not finish in the sign-off's time at tt and slow, so
+those rows have no value there (`doc/design_notes.rst`, 6.9).
 The noise figure is the integrated output noise from 50 kHz to 1 MHz divided
 by the peak gain, from `.noise`.
 
@@ -152,7 +161,7 @@ sky130_fd_sc_hd and reads 0.90 uW of leakage at the hottest Liberty corner
 (100 C, 1.95 V), 0.46 uA; the kit's off-current slope from 100 C to 125 C
 (3.2 for both device types, from `flow/leak_slope.sp`) takes it to 1.5 uA at
 125 C, and the clock power of the same analysis (0.30 uW) adds 0.15 uA, so
-the macro draws about 4.5 uA disabled at fast against 5 uA.
+the macro draws about 4.6 uA disabled at fast against 5 uA.
 
 ## 4 Sign-off
 
@@ -175,7 +184,9 @@ Two commands do all the work on a fresh machine:
 `make picture` redraws `doc/cmult_core_layout.png` from it (with KLayout's
 Python module, `$PYTHON_EXE`).
 
-`.ci/run` installs what the checks use and calls `make check`. The machine must
+`.ci/run` installs what the checks use and calls `make check`. With the
+extracted core, `make check` takes about 35 to 40 minutes on eight cores; the
+power-up bench is the longest run (`doc/design_notes.rst`, 6.9). The machine must
 provide ngspice 45 with d_cosim, Icarus Verilog, the sky130A PDK under
 `PDK_ROOT` and `signoff`.
 
