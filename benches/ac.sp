@@ -3,12 +3,15 @@ ac  --  channel response at the nominal code, transducer attached
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 let out_dc_mv = abs(v(out) - v(vdd)/2)*1000
 print out_dc_mv
 
 ac dec 200 10k 10meg
 let gain = mag(v(out))
+wrdata ac_response.txt gain
 meas ac peak max gain
 let gain_vpc = peak
 let edge = peak/sqrt(2)

@@ -130,5 +130,27 @@ meas tran out_max max v(out) from=280u to=290u
 meas tran out_min min v(out) from=280u to=290u
 let burst_vpc = (out_max - out_min)/2/qburst
 print burst_vpc
+
+* ----------------------------------------------------------------------------
+* Curves for the datasheet
+* ----------------------------------------------------------------------------
+* The curves are copied onto a 20 ns grid to keep the files small. The
+* analysis above keeps its own 5 ns steps.
+set wr_singlescale
+set wr_vecnames
+set tran_plot = $curplot
+setplot new
+compose time start=0 stop=70u step=20n
+setscale time
+let out = interpolate({$tran_plot}.v(out))
+let en = interpolate({$tran_plot}.v(en))
+let ready = interpolate({$tran_plot}.v(ready))
+wrdata run_wake.txt out en ready
+
+setplot new
+compose time start=255u stop=290u step=20n
+setscale time
+let out = interpolate({$tran_plot}.v(out))
+wrdata run_burst.txt out
 .endc
 .end

@@ -3,6 +3,8 @@ tune  --  centre frequency over the 16 K codes
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 let centre = vector(16)
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $code
@@ -22,5 +24,12 @@ let best_error_pct = vecmin(abs(centre - 200))/2
 print f_lowest_khz
 print f_highest_khz
 print best_error_pct
+
+* centre by code
+setplot new
+let code = vector(16)
+let centre_khz = centre
+setscale code
+wrdata tune_centre.txt centre_khz
 .endc
 .end

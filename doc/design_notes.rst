@@ -543,6 +543,25 @@ entries say so.
    long-enable case in a deck of its own that runs beside the other.
 
 
+6.10 Cost of the model and logic benches
+   The benches added with the channel model and the sequencer's checks were
+   timed alone with ``signoff sim`` on an otherwise quiet machine, as user
+   plus system time of the whole command. Each runs once a corner, or once
+   in all, and again for its planted fault.
+
+   =========  =========  ============  ==========
+   bench      corner     CPU time (s)  wall (s)
+   =========  =========  ============  ==========
+   model      tt         11.7          11.0
+   model      slow       12.0          11.4
+   model      fast       10.8          10.2
+   seq_bench  once        1.5           0.8
+   seq_flow   once       66.7          53.6
+   =========  =========  ============  ==========
+
+   With their faults (the model bench at three corners again, the sequencer
+   bench once) they add about 2.8 CPU minutes to ``make check``.
+
 7. Crossed corners
 ------------------
 
@@ -563,3 +582,67 @@ entries say so.
    R C (section 2.11 describes the K law that would fix it and why it is
    not in this revision). None of these was mended here; they stand in
    signoff/pending under crossed_corners.
+
+8. Sequencer and its flow
+-------------------------
+
+8.1 Power-up clear in the logic bench
+   The flops of the sequencer clear on the fall of en. In Icarus, an en that
+   starts at its low value with the clock stopped gives no edge, and every
+   output stays unknown, although in silicon the clear acts on the level.
+   The power-up test therefore drives en from unknown to low at time 0, which
+   is the edge that the level makes, and checks that no output is unknown or
+   floating from 1 ps on with the clock stopped low, stopped high and
+   running (benches/seq/seq_reset.sv).
+
+8.2 First precharge cycle
+   The phase table of the datasheet first gave pre from cycle 0. The first
+   edge of the gated clock is cycle 1, so pre is asserted from cycle 1 to
+   cycle 19, as the logic bench's reference model has it.
+
+8.3 Timing of en
+   en reaches only the asynchronous clears. Its fall clears every flop at
+   any time, and its rise is resolved by the two-flop synchroniser while the
+   gated clock is stopped, so a recovery check against clk would time a path
+   that the design does not use. The flow's constraints bound every clear
+   path from the pin to 10 ns instead, and cut its removal check. The worst
+   hold slack of the flow is then the synchroniser's own stage at the fast
+   Liberty corner (0.216 ns, ``make seq-flow``).
+
+8.4 Parasitics at the timing corners
+   The flow extracts its parasitics once, at the nominal RC. The timing
+   script extracts the routed block again with the kit's maximum RC for the
+   slow Liberty corner and its minimum RC for the fast one. The worst hold
+   slack moved from 0.2170 ns with the flow's parasitics to 0.2162 ns
+   (``make seq-flow``).
+
+9. Channel model
+----------------
+
+9.1 Sweeps with the multiplier
+   The model bench first read the multiplier's node B and the output swing
+   from ``.dc`` sweeps. With the gyrator in the circuit every point needed
+   gmin stepping, and the two sweeps took 31 s for 61 points and 169 s for
+   201 points. Both are now slow transient ramps of 1 to 2 s.
+
+9.2 Loading the compiled model
+   ngspice 45 refuses ``pre_osdi`` in a start-up file. The model bench writes
+   a start-up file of its own into the run folder, with the lines of the
+   sign-off's file and ``osdi`` with the compiled model, so the model is
+   loaded before the netlist is read.
+
+9.3 Gains read where they are flat
+   The shaper amplifier's gain changes below 1 kHz (1024 at 10 Hz, 664 from
+   316 Hz to 3 kHz at tt), so its DC gain is read at 1 kHz. The CSA's is read
+   at 10 Hz, where it is flat. The FVF's gain is 0.874 at tt, from the body
+   effect of the native follower, so the model carries the measured buffer
+   gain.
+
+9.4 Model gain above the transistors
+   The model's peak gain lies 2.6 to 4.6 % above the transistors' (model
+   bench, tt, slow and fast), while its centre agrees within 1.5 %. The model
+   leaves out the isolation switch in series with the transducer and the
+   capacitance of the CSA's input pair, and no run has yet shown which of
+   them accounts for the difference. The large-signal compression of the
+   multiplier is lumped into the tanh of Gm1, with its linear range fitted
+   from a ramp of node B, so the THD figure leaves out Gm3 and Gm4.

@@ -326,7 +326,10 @@ revision's figures.
      - minor
      - Unequal time constants lower the voltage across the multiplier.
      - thd stretch row (model)
-     - Open. The thd row reads the channel model, which is not built.
+     - The unequal time constants are not in this revision (design notes
+       2.11). The channel model reads -50.4 / -48.2 / -54.9 dBc (tt / slow /
+       fast) with this revision's time constants, with the multiplier's
+       compression lumped into Gm1 (design notes 9.4).
    * - RR-10
      - With the servo at the summing node, the port offset current sets up to
        19 mV between the ports and moves f0 to 239 to 242 kHz at fast, -40 C
@@ -360,7 +363,7 @@ revision's figures.
      - minor
      - Figure corrected, about -44 dBc of third order at -40 C.
      - thd stretch row (model)
-     - Open. The thd row reads the channel model, which is not built.
+     - As RR-9. The model's record holds 0.59 to 0.60 Vpp at the output.
    * - RR-14
      - gm1 / gm2 follows Ik and reaches 0.87 at the top code with low R.
      - minor

@@ -16,6 +16,8 @@ import sys
 
 import numpy as np
 
+from wrdata import WrdataError, read_columns
+
 COLUMNS = 5
 
 
@@ -29,30 +31,11 @@ class TwoPortError(Exception):
 def read_drive(path):
     """Return frequency and the two port currents of one drive as arrays."""
     try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise TwoPortError(f"{path}: {error.strerror}") from error
-
-    rows = []
-    for number, line in enumerate(lines, start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if not rows and number == 1 and not _is_number(fields[0]):
-            continue
-        if len(fields) != COLUMNS:
-            raise TwoPortError(f"{path}:{number}: {len(fields)} columns, expected {COLUMNS}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise TwoPortError(f"{path}:{number}: not a number") from error
-
-    if len(rows) < 2:
+        data = read_columns(path, COLUMNS)
+    except WrdataError as error:
+        raise TwoPortError(str(error)) from error
+    if len(data) < 2:
         raise TwoPortError(f"{path}: no data")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise TwoPortError(f"{path}: value is not finite")
 
     freq = data[:, 0]
     if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
@@ -60,14 +43,6 @@ def read_drive(path):
     current1 = data[:, 1] + 1j * data[:, 2]
     current2 = data[:, 3] + 1j * data[:, 4]
     return freq, current1, current2
-
-
-def _is_number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
 
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,8 @@
+# ============================================================================
+# seq_post_cts.tcl  --  timing repair once the clock tree is built
+# ============================================================================
+set ::clock_tree_built 1
+source $::env(SEQ_SDC)
+
+repair_timing_helper
+detailed_placement

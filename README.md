@@ -26,7 +26,7 @@ held transducer's level in two steps and then floats on its MIM, and the
 transducer joins 15 cycles before the release. Gm1 senses port 2 of the
 multiplier and Gm4 drives it, so port 2 and node A close a loop through R1;
 2 pF in series with 9 kOhm from port 2 to ground keeps it stable with the drawn
-core (`doc/design_notes.rst`, 2.12). The multiplier core is drawn (section 7).
+core (Design notes, 2.12). The multiplier core is drawn (section 7).
 
 ```
            en ──────────────────────────────────────► bias ◄── iref (10 uA), k[3:0]
@@ -42,7 +42,7 @@ at VCM_CSA through 100 kOhm and kept off the amplifier input, so
 the amplifier wakes without disturbing the transducer's motional branch.
 Port 2 of the multiplier is held at vdd by a switch while the channel is
 down, so that the shaper's nodes do not float on leakage above vdd
-(`doc/design_notes.rst`, 2.14).
+(Design notes, 2.14).
 
 ## 2 Ports
 
@@ -80,7 +80,7 @@ The sequencer's phases are listed below.
 | cycles | phase |
 |---|---|
 | on en | bias starts, CSA in reset with the 90 pF stand-in on inx |
-| 0 to 19 | multiplier precharge (pre), VCM buffer drives the CSA reference vref |
+| 1 to 19 | multiplier precharge (pre), VCM buffer drives the CSA reference vref |
 | 4 to 48 | servo fast mode |
 | 10 to 19 | auto-zero of the CSA, offset sampled from cycle 10 to 18 |
 | 19 to 24 | vref on the keep-alive's driven node |
@@ -118,11 +118,11 @@ junction areas and estimated wire loads. Rows that are not met are listed in
 | csa_phase_margin | ≥ 50 deg | 61.4 | 86.4 | 55.9 | csa_loop | met |
 | shaper_phase_margin | ≥ 50 deg | 78.2 | 95.1 | 59.4 | shaper_loop | met |
 | buffer_phase_margin | ≥ 50 deg | 59.9 | 56.8 | 60.2 | buffer_loop | met |
-| model_centre_frequency | ≤ 5 % | not built | not built | not built | model | pending |
-| sequencer_bench | ≤ 0  | not built | | | seq_bench | pending |
-| sequencer_violations | ≤ 0  | not built | | | seq_flow | pending |
-| sequencer_slack | ≥ 0 ns | not built | | | seq_flow | pending |
-| thd | ≤ -40 dBc | not built | not built | not built | model | stretch, not measured |
+| model_centre_frequency | ≤ 5 % | 1.15 | 0.98 | 1.46 | model | met |
+| sequencer_bench | ≤ 0  | 0 | | | seq_bench | met |
+| sequencer_violations | ≤ 0  | 0 | | | seq_flow | met |
+| sequencer_slack | ≥ 0 ns | 0.216 | | | seq_flow | met, hold at the fast Liberty corner |
+| thd | ≤ -40 dBc | -50.4 | -48.2 | -54.9 | model | stretch, met |
 | multiplier_q_band | ≥ 20  | 91.2 | 127 | 56.8 | ymult | stretch, met |
 | headroom | ≥ 100 mV | | -6.72 | | headroom | pending |
 | port_loop_margin | ≥ 30 deg | 61.3 | 61.5 | 60.5 | port_loop | met |
@@ -145,13 +145,13 @@ junction areas and estimated wire loads. Rows that are not met are listed in
 | peak_gain_fast_low_supply | 0.375 to 0.625 V/pC | | | 0.603 (1.62 V) | ac | met, 3.5 % under the maximum |
 
 The rows from headroom on are the project's own, taken from the design
-review (`doc/design_review.rst`). The centre-frequency and output rest rows run
+review (Design review). The centre-frequency and output rest rows run
 20 fixed-seed mismatch samples at each corner, and wake_mismatch and
 inp_step_mismatch five. The last six rows hold the centre and the peak gain at
 the crossed conditions: the corner's transistors, R and C with the other end
 of the temperature range, or with the lowest supply. The power-up bench on
 the extracted core did not finish in the sign-off's time at tt and slow, so
-those rows have no value there (`doc/design_notes.rst`, 6.9).
+those rows have no value there (Design notes, 6.9).
 The noise figure is the integrated output noise from 50 kHz to 1 MHz divided
 by the peak gain, from `.noise`.
 
@@ -162,6 +162,38 @@ sky130_fd_sc_hd and reads 0.90 uW of leakage at the hottest Liberty corner
 (3.2 for both device types, from `flow/leak_slope.sp`) takes it to 1.5 uA at
 125 C, and the clock power of the same analysis (0.30 uW) adds 0.15 uA, so
 the macro draws about 4.6 uA disabled at fast against 5 uA.
+
+The model rows read the Verilog-A channel model (`model/channel.va`), which
+`make model` compiles with OpenVAF. At each corner the model bench
+simulates the blocks on their own: the kit's passives, the CSA's forward gain
+with the shaper input as its load, the multiplier's two-port, the shaper
+amplifier with the buffer and the servo, and the output swing. It fits the
+model's parameters to those runs, simulates the whole channel on transistors
+as the ac bench does, and compares the two centres. THD is read on the model
+from 64 periods at 200 kHz with 0.6 Vpp at the output, after 400 us of
+settling. The model's peak gain lies 2.6 to 4.6 % above the transistors'. It
+leaves out the isolation switch in series with the transducer and the
+capacitance of the CSA's input pair.
+
+The sequencer rows read its self-checking testbench in Icarus, which compares
+the RTL with a reference model of the phase table at every cycle, with en
+falling in every phase, pulses of en shorter than a clock, re-enables and a
+long enable, and a power-up test that fails on any unknown or floating
+output. `make seq-flow` takes the sequencer through the stock OpenROAD flow
+with sky130_fd_sc_hd and times the routed block at ss, -40 C and 1.60 V with
+the kit's maximum RC and at ff, 100 C and 1.95 V with its minimum RC, with a
+5 % derate. The worst slack is the hold of the synchroniser's second stage at
+the fast corner.
+
+Four faults are planted in copies of the project by `signoff run`, and each
+must fail the row or check given below.
+
+| fault | slip | caught by |
+|---|---|---|
+| csa_comp_cap | CSA compensation capacitor typed 4.46 um a side in place of 44.6 um | csa_phase_margin |
+| shaper_cf2_size | Cf2 of the shaper copied from the port-2 shunt line with its size parameter | model_centre_frequency |
+| seq_sync_stage | clock gate of the sequencer opened by the first synchroniser stage | sequencer_bench |
+| layout_gate_via | gate drops of the drawn core without their via to metal 3 | LVS of cmult_core |
 
 ## 4 Sign-off
 
@@ -180,15 +212,25 @@ Two commands do all the work on a fresh machine:
 | `make` | builds the sequencer and runs every bench of the channel at the typical corner, printing its figures |
 | `make check` | builds everything, runs the pytest tests and runs `signoff run` on each configuration in `signoff/` |
 
+These targets serve the parts of the check one at a time:
+
+| command | what it does |
+|---|---|
+| `make model` | compiles the channel model with OpenVAF |
+| `make seq-bench` | runs the sequencer's testbench and power-up test in Icarus |
+| `make seq-flow` | takes the sequencer through the stock OpenROAD flow and times it |
+| `make plots` | redraws the datasheet's plots and tables from a finished `signoff run signoff/channel.toml` |
+
 `make layout` draws the multiplier core into `build/layout/`, and
 `make picture` redraws `doc/cmult_core_layout.png` from it (with KLayout's
 Python module, `$PYTHON_EXE`).
 
 `.ci/run` installs what the checks use and calls `make check`. With the
 extracted core, `make check` takes about 35 to 40 minutes on eight cores; the
-power-up bench is the longest run (`doc/design_notes.rst`, 6.9). The machine must
-provide ngspice 45 with d_cosim, Icarus Verilog, the sky130A PDK under
-`PDK_ROOT` and `signoff`.
+power-up bench is the longest run (Design notes, 6.9). The machine must
+provide ngspice 45 with d_cosim, Icarus Verilog, OpenVAF, Yosys, OpenROAD
+with OpenROAD-flow-scripts under `FLOW_HOME`, the sky130A PDK under
+`PDK_ROOT` and `signoff`. The datasheet tables and plots need matplotlib.
 
 ## 6 Files
 
@@ -197,12 +239,17 @@ provide ngspice 45 with d_cosim, Icarus Verilog, the sky130A PDK under
 | layout/ | the Magic script that draws cmult_core, and the script that plots it |
 | spice/ | one hand-written subcircuit a block: csa, cmult_core, shaper_amp, fvf, servo, bias, ctrl_drv, and the parents shaper and channel |
 | rtl/wake_sequencer.sv | the wake-up sequencer |
+| model/channel.va | the Verilog-A channel model |
 | benches/ | ngspice decks: powerup, ac, tune, noise, run, headroom, ymult, csa_loop, shaper_loop, port_loop, buffer_loop, the transducer model, the crossed corners for `make crossings`, and the script that judges the headroom run |
-| flow/ | synthesis of the sequencer with sky130_fd_sc_hd and its leakage at 125 C for `make seq-leakage` |
+| benches/model/ | the block decks and the model deck of the model bench |
+| benches/seq/ | the sequencer's testbench, its reference model and its power-up test |
+| flow/ | the sequencer's stock-flow configuration, constraints and timing script, and its synthesis and leakage at 125 C for `make seq-leakage` |
 | python/twoport.py | two-port Y extraction of the multiplier from .ac data |
-| tests/ | pytest tests of the two-port extraction and of the headroom device search, their inputs, and planted faults |
+| python/model_bench.py, python/model_params.py | the model bench and its parameter extraction |
+| python/flow_figures.py | violations and worst slack from the flow's reports |
+| tests/ | pytest tests of the two-port extraction, the model's parameter extraction, the flow's figures, the datasheet tables and the headroom device search, their inputs, and planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes and the design review table |
+| doc/ | the datasheet with its plots and the script that draws them, design notes and the design review table |
 
 ## 7 Layout
 
@@ -250,4 +297,4 @@ below for the extracted core and for the schematic without wire loads
 
 The extracted core is not yet the final one: architecture section 4 (the
 bandgap K) changes its sizes, and that line is not in this revision
-(`doc/design_notes.rst`, 2.11).
+(Design notes, 2.11).
