@@ -96,8 +96,8 @@ that sees en high. The timing is given below.
    * - Minimum off time, fall of en to its next rise
      - at least 200 us
    * - en to ready
-     - 76 cycles, 19.3 to 19.5 us (run and power-up benches, sign-off run
-       of revision d49d0ac)
+     - 76 cycles, 19.35 us at every corner (run bench, sign-off run of
+       revision 9ce3210)
    * - en low to every control in its down state
      - asynchronous
 
@@ -203,14 +203,12 @@ loads. The ymult bench simulates the extracted core with the bias block, the
 model rows read the Verilog-A channel model, and the sequencer rows read its
 RTL and its routed layout.
 
-The table committed with this revision was generated from ``signoff sim``
-runs of single benches without mismatch: the ac bench at tt, slow and fast
-and the tune and run benches at tt. Rows that those runs do not reach read
-"not measured in this run". The run bench at tt also reads current_disabled
-there, while the sign-off reads it at fast only. ``make plots`` regenerates
-the table and the plots from the whole ``signoff run signoff/channel.toml``.
-The figures of the whole sign-off run of revision d49d0ac are given in the
-README (section 3).
+The table and the plots of this datasheet were generated from the
+``signoff run signoff/channel.toml`` of revision 9ce3210, run by ``make
+check`` in ``.ci/run`` on a clean clone. ``make plots`` regenerates them from
+a finished run. The power-up rows are not measured there, because the
+power-up bench reached its 35-minute limit at tt and slow. At fast the same
+run's log gives 1.88, 2.68 and 3.11 mV for the three wake-ups.
 
 .. include:: generated/results_table.rst
 
@@ -218,7 +216,9 @@ README (section 3).
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The rows below stand on the pending list with their reasons. Figures are
-from the sign-off run of revision d49d0ac on the extracted core.
+from the sign-off run of revision 9ce3210 on the extracted core. The
+pending list also holds the crossings (section 6) and the bandgap K line of
+the architecture, which is not in this revision (Design notes, 2.11).
 
 .. list-table::
    :header-rows: 1
@@ -258,8 +258,9 @@ from the sign-off run of revision d49d0ac on the extracted core.
    :width: 100%
 
    Charge gain at code 8 at tt, slow and fast, nominal draw, from the ac
-   bench (``signoff sim``, schematic blocks with the extracted multiplier
-   core). The notch at 200 kHz is the transducer's motional branch.
+   bench (sign-off run of revision 9ce3210, schematic blocks with the
+   extracted multiplier core). The notch at 200 kHz is the transducer's
+   motional branch.
 
 4.3 Wake-up
 ~~~~~~~~~~~
@@ -268,9 +269,9 @@ from the sign-off run of revision d49d0ac on the extracted core.
    :width: 100%
 
    en, ready and the output against its final baseline at tt, nominal draw,
-   from the run bench (``signoff sim``, schematic blocks with the extracted
-   multiplier core). The output is clipped at 25 mV. The band is the 5 mV
-   of the wake_baseline row.
+   from the run bench (sign-off run of revision 9ce3210, schematic blocks
+   with the extracted multiplier core). The output is clipped at 25 mV. The
+   band is the 5 mV of the wake_baseline row.
 
 .. figure:: burst.png
    :width: 100%
@@ -291,7 +292,8 @@ gain-bandwidth and the port-2 shunt, the slow servo, and the buffer's gain
 and output limits. At each corner the model bench simulates the blocks on
 their own, fits the model's parameters to those runs, and compares the
 model's centre with that of the whole channel on transistors from the same
-command. The model's figures from the sign-off run are given below.
+command. The model's figures from the sign-off run of revision 9ce3210 are
+given below.
 
 .. list-table::
    :header-rows: 1
@@ -394,7 +396,7 @@ transistors and passives with the other end of the temperature range, or with
 the lowest supply, move it furthest from the sign-off corners. Six rows of
 the sign-off hold the centre and the peak gain there (ac bench, 20 mismatch
 samples for the centre). Their figures from the sign-off run of revision
-d49d0ac are given below.
+9ce3210 are given below.
 
 .. list-table::
    :header-rows: 1
@@ -466,9 +468,9 @@ below (tune bench, nominal draw).
 .. figure:: tuning.png
    :width: 100%
 
-   Centre frequency against K code at tt from the tune bench (``signoff
-   sim``, schematic blocks with the extracted multiplier core), with the
-   140, 200 and 280 kHz lines of the tuning rows.
+   Centre frequency against K code at tt from the tune bench (sign-off run
+   of revision 9ce3210, schematic blocks with the extracted multiplier
+   core), with the 140, 200 and 280 kHz lines of the tuning rows.
 
 8. Noise and power
 ------------------
@@ -477,7 +479,7 @@ The noise figure is the integrated output noise from 50 kHz to 1 MHz divided
 by the peak gain, from ``.noise`` at the enabled operating point with the
 transducer attached. The sequencer's outputs are static there, so the figure
 is an estimate that leaves out any noise of the clocked parts. The noise and
-power figures of the sign-off run of revision d49d0ac are given below.
+power figures of the sign-off run of revision 9ce3210 are given below.
 
 .. list-table::
    :header-rows: 1
@@ -508,7 +510,7 @@ The disabled current on the transistors leaves out the sequencer, which runs
 as RTL in the benches. ``make seq-leakage`` synthesises it with
 sky130_fd_sc_hd and reads its leakage from Liberty at the hottest corner
 (100 C, 1.95 V). Its share of the disabled current at the fast corner, from
-that target and the sign-off run of revision d49d0ac, is given below.
+that target and the sign-off run, both of revision 9ce3210, is given below.
 
 .. list-table::
    :header-rows: 1
@@ -545,7 +547,7 @@ from their neighbours to keep coupling down.
    cmult_core as drawn by ``make layout`` (picture from ``make picture``).
 
 The block is signed off alone by ``signoff/cmult_core.toml``. Its sign-off run
-of revision d49d0ac gave the results below.
+of revision 9ce3210 gave the results below.
 
 .. list-table::
    :header-rows: 1
@@ -571,7 +573,7 @@ the core must be redrawn from the layout script's table when it lands (Design
 notes, 2.11).
 
 10. Review
----------
+----------
 
 The Design review keeps the findings on the plan (sections 1 and 2), on the
 wake-up scheme and the revision (sections 3 and 4) and on the drawn core

@@ -560,7 +560,11 @@ entries say so.
    =========  =========  ============  ==========
 
    With their faults (the model bench at three corners again, the sequencer
-   bench once) they add about 2.8 CPU minutes to ``make check``.
+   bench once) they add about 2.8 CPU minutes to ``make check``. The whole
+   ``.ci/run`` on a clean clone of revision 9ce3210 took 37 min 27 s on
+   eight cores and 220 CPU minutes (user and system time), most of it in the
+   run bench's mismatch samples and the power-up bench, which reached its
+   35-minute limit at tt and slow (6.9).
 
 7. Crossed corners
 ------------------

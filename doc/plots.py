@@ -385,17 +385,18 @@ def read_statuses(runs, rows):
 
 
 def _cells(line):
+    # A pipe inside a cell is escaped, as in |Im Y12|.
     if not line.startswith("|") or not line.endswith("|"):
         return []
-    return [cell.strip() for cell in line[1:-1].split("|")]
+    return [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line[1:-1])]
 
 
 def _short_status(text):
     # The run's own wording names the configuration's netlist kind, which the
-    # source column gives more exactly, so a met row is reduced to "met".
+    # source column gives more exactly, so it is dropped.
     if text.split(" ")[0] == "met":
         return "met"
-    return text
+    return text.replace(" on the schematic", "")
 
 
 # ----------------------------------------------------------------------------
@@ -484,7 +485,7 @@ def write_results(rows, values, statuses, pending, runs, path, origin):
             status = " / ".join(sorted(statuses.get(name, {"no status in the run's table"})))
         else:
             cells = [""] * (3 + len(CORNERS))
-            status = "not measured in this run"
+            status = " / ".join(sorted(statuses.get(name, {"not measured in this run"})))
         if f"channel:spec:{name}" in pending:
             status += ", pending"
         if row.get("stretch"):

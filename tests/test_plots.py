@@ -119,3 +119,8 @@ def test_command_fails_on_missing_run(tmp_path, monkeypatch, capsys):
                                       "--figures", str(tmp_path), "--tables", str(tmp_path)])
     assert plots.main() == 1
     assert "no spec/ folder" in capsys.readouterr().err
+
+
+def test_table_cells_keep_escaped_pipes():
+    line = r"| Least \|Im Y12\|/\|Re Y12\| | at least 10 | 14.587 |"
+    assert plots._cells(line) == ["Least |Im Y12|/|Re Y12|", "at least 10", "14.587"]

@@ -94,8 +94,8 @@ The sequencer's phases are listed below.
 The table gives every row of the specification, with its limit and the worst
 figure over the sign-off corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C,
 res and cap high) and fast (ff, 1.98 V, 125 C, res and cap low). Every figure
-comes from the `signoff run signoff/channel.toml` of this revision
-(`make check`), which simulates the multiplier core as its extracted layout
+comes from the `signoff run signoff/channel.toml` of revision 9ce3210
+(`make check` in `.ci/run` on a clean clone), which simulates the multiplier core as its extracted layout
 (capacitance only, section 7) and every other block as its schematic, with
 junction areas and estimated wire loads. Rows that are not met are listed in
 `signoff/pending` with their reasons.
@@ -132,9 +132,9 @@ junction areas and estimated wire loads. Rows that are not met are listed in
 | inp_step | ≤ 1 mV | 0.112 | 0.255 | 0.588 | run | met |
 | wake_mismatch | ≤ 5 mV | 1.38 to 5.81 | 2.20 to 6.80 | 1.61 to 3.77 | run | pending |
 | inp_step_mismatch | ≤ 1 mV | 0.103 to 0.196 | 0.210 to 0.495 | 0.520 to 0.662 | run | met |
-| powerup_first | ≤ 5 mV | no value | no value | 1.88 | powerup | pending |
-| powerup_reenable | ≤ 5 mV | no value | no value | 2.68 | powerup | pending |
-| powerup_long_enable | ≤ 5 mV | no value | no value | 3.11 | powerup | pending |
+| powerup_first | ≤ 5 mV | no value | no value | 1.88 (log) | powerup | pending |
+| powerup_reenable | ≤ 5 mV | no value | no value | 2.68 (log) | powerup | pending |
+| powerup_long_enable | ≤ 5 mV | no value | no value | 3.11 (log) | powerup | pending |
 | miller_swing | ≥ 200 mV | 692 | 599 | 965 | shaper_loop | met |
 | multiplier_tank | ≤ 5  | 3.15 | 3.91 | 2.63 | ymult | met |
 | centre_frequency_slow_hot | 160 to 240 kHz | | 139 to 145 (125 C) | | ac | pending, 13 % under 160 |
@@ -151,7 +151,8 @@ inp_step_mismatch five. The last six rows hold the centre and the peak gain at
 the crossed conditions: the corner's transistors, R and C with the other end
 of the temperature range, or with the lowest supply. The power-up bench on
 the extracted core did not finish in the sign-off's time at tt and slow, so
-those rows have no value there (Design notes, 6.9).
+those rows have no value there (Design notes, 6.9), and the sign-off counts
+them as not measured. The fast figures are read from that run's log.
 The noise figure is the integrated output noise from 50 kHz to 1 MHz divided
 by the peak gain, from `.noise`.
 
@@ -225,9 +226,10 @@ These targets serve the parts of the check one at a time:
 `make picture` redraws `doc/cmult_core_layout.png` from it (with KLayout's
 Python module, `$PYTHON_EXE`).
 
-`.ci/run` installs what the checks use and calls `make check`. With the
-extracted core, `make check` takes about 35 to 40 minutes on eight cores; the
-power-up bench is the longest run (Design notes, 6.9). The machine must
+`.ci/run` installs what the checks use and calls `make check`. On a clean
+clone of revision 9ce3210 it took 37 min 27 s on eight cores and 220 CPU
+minutes (user and system time). The power-up bench is the longest run, and it
+reaches its 35-minute limit at tt and slow (Design notes, 6.9). The machine must
 provide ngspice 45 with d_cosim, Icarus Verilog, OpenVAF, Yosys, OpenROAD
 with OpenROAD-flow-scripts under `FLOW_HOME`, the sky130A PDK under
 `PDK_ROOT` and `signoff`. The datasheet tables and plots need matplotlib.
@@ -269,7 +271,7 @@ keep coupling down. The picture is drawn by `make picture` from the built GDS.
 Every bench of `signoff/channel.toml` simulates the extracted core, with
 capacitance only, in place of the schematic; the core's schematic carries no
 estimated wire loads any more. `signoff/cmult_core.toml` signs off the drawn
-block alone, and its `signoff run` of this revision gave the following
+block alone, and its `signoff run` of revision 9ce3210 gave the following
 results.
 
 | check | result |
