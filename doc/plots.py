@@ -26,6 +26,10 @@ import matplotlib.pyplot as plt
 from PIL import Image
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from wrdata import WrdataError, read_columns  # noqa: E402
+
 CONFIG = ROOT / "signoff" / "channel.toml"
 PENDING = ROOT / "signoff" / "pending"
 
@@ -139,32 +143,21 @@ def read_curves(path, names):
     """Read a wrdata file with vector names and return its columns by name."""
     try:
         with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
+            header = handle.readline().split()
     except OSError as error:
         raise PlotError(f"{path}: {error.strerror}") from error
-
-    if not lines or lines[0] != names:
+    if header != names:
         raise PlotError(f"{path}: header is not {' '.join(names)}")
-    if len(lines) < 3:
+
+    try:
+        data = read_columns(path, len(names))
+    except WrdataError as error:
+        raise PlotError(str(error)) from error
+    if len(data) < 2:
         raise PlotError(f"{path}: no data")
-
-    columns = [[] for _ in names]
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
-            raise PlotError(f"{path}:{number}: {len(fields)} columns, expected {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise PlotError(f"{path}:{number}: not a number") from error
-        if not all(math.isfinite(value) for value in values):
-            raise PlotError(f"{path}:{number}: value is not finite")
-        for column, value in zip(columns, values):
-            column.append(value)
-
-    scale = columns[0]
-    if any(later <= earlier for earlier, later in zip(scale, scale[1:])):
+    if any(later <= earlier for earlier, later in zip(data[:, 0], data[1:, 0])):
         raise PlotError(f"{path}: {names[0]} is not rising")
-    return dict(zip(names, columns))
+    return {name: data[:, index].tolist() for index, name in enumerate(names)}
 
 
 def read_log_value(path, name):

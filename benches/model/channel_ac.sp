@@ -7,6 +7,7 @@ channel_ac -- channel response on transistors, as the ac bench takes it
 .include $ROOT/benches/enabled.spice
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 

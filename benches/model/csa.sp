@@ -35,6 +35,7 @@ xcp2    p2     psn           sky130_fd_pr__cap_mim_m3_1 w={cp2_side} l={cp2_side
 xrp2    psn    0      0      sky130_fd_pr__res_high_po w=1 l={rp2_length}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 

@@ -19,6 +19,7 @@ Nchan   inp     out     0 channel_model
 Cadc    out     0       5p
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 

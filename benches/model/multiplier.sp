@@ -22,6 +22,7 @@ xdut   p1 p2 vcm bias_pre ik1 ik4 ib_mult en vdd 0 cmult_core
 .nodeset v(xdut.na) = {vdd/2} v(xdut.nb) = {vdd/2}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option itl2 = 300

@@ -30,6 +30,7 @@ XC1c  c1  0   sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2          $ C1
 XC1d  c1  0   sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2          $ C1
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 

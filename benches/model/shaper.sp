@@ -5,6 +5,7 @@ shaper -- Miller amplifier, buffer and servo in the closed shaper
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/shaper.spice
+.include $ROOT/benches/model/shaper_path.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
@@ -18,23 +19,17 @@ Vfast fast 0 0
 * Shaper as in shaper.spice, port 1 driven from VCM
 * ----------------------------------------------------------------------------
 Vdrive drive vcm dc 0 ac 1
-Xmult  drive port2 vcm bias_pre ik1 ik4 ib_mult en vdd 0 cmult_core
-XR1    port2 sum 0 sky130_fd_pr__res_high_po w=1 l={r1_length}
-XCp2   port2 psn   sky130_fd_pr__cap_mim_m3_1 w={cp2_side} l={cp2_side}
-XRp2   psn   0   0 sky130_fd_pr__res_high_po w=1 l={rp2_length}
-Xamp   sum vcm amp_out ib_amp en vdd 0 shaper_amp
-Xbuf   amp_out out ib_fvf en vdd 0 fvf
-XRf2   out sum 0 sky130_fd_pr__res_high_po w=1 l={rf2_length}
-XCf2   out sum   sky130_fd_pr__cap_mim_m3_1 w={cf2_side} l={cf2_side}
+Xpath  drive sum out vcm bias_pre ik1 ik4 ib_mult ib_amp ib_fvf en vdd 0 shaper_path
 Cadc   out 0 5p
 
 * The servo injects through an ammeter, so its current can be read.
 Xservo out vcm inj fast ib_servo en vdd 0 servo
 Vinj   inj sum dc 0
 
-.nodeset v(xmult.na) = {vdd/2} v(xmult.nb) = {vdd/2}
+.nodeset v(xpath.xmult.na) = {vdd/2} v(xpath.xmult.nb) = {vdd/2}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
@@ -46,8 +41,8 @@ if out_error > 0.05
 end
 
 ac dec 40 10 100meg
-let amp_gain    = v(amp_out) / (v(vcm) - v(sum))
-let buffer_gain = v(out) / v(amp_out)
+let amp_gain    = v(xpath.amp_out) / (v(vcm) - v(sum))
+let buffer_gain = v(out) / v(xpath.amp_out)
 let servo_y     = i(vinj) / (v(out) - v(vcm))
 let shaper_gain = v(out) / v(drive)
 wrdata shaper_ac.txt amp_gain buffer_gain servo_y shaper_gain
