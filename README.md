@@ -105,38 +105,38 @@ junction areas and estimated wire loads. Rows that are not met are listed in
 | function_tt | 0.375 to 0.625 V/pC | 0.481 | | | run | met, 28 % above the minimum |
 | function | 0.375 to 0.625 V/pC | 0.481 | 0.3755 | 0.584 | run | met; 0.1 % above the minimum at slow, 7 % under the maximum at fast |
 | centre_frequency | 160 to 240 kHz | 195 to 207 | 167 to 180 | 217 to 227 | ac | met; 4.2 % above 160 at slow, 5.5 % under 240 at fast |
-| tuning_low | ≤ 140 kHz | 118 | | | tune | met |
-| tuning_high | ≥ 280 kHz | 379 | | | tune | met |
-| tuning_best | ≤ 5 % | 0.56 | 1.78 | 3.45 | tune | met |
-| multiplier_q | ≥ 10  | 25.2 | 38.2 | 14.6 | ymult | met |
+| tuning_low | ≤ 140 kHz | 118 | | | tune | met, 15 % under 140 |
+| tuning_high | ≥ 280 kHz | 379 | | | tune | met, 35 % over 280 |
+| tuning_best | ≤ 5 % | 0.56 | 1.78 | 3.45 | tune | met, 1.55 points under 5 at fast |
+| multiplier_q | ≥ 10  | 25.2 | 38.2 | 14.6 | ymult | met, 46 % above 10 at fast |
 | peak_gain | 0.375 to 0.625 V/pC | 0.503 | 0.422 | 0.621 | ac | met; 12 % above the minimum at slow, 0.6 % under the maximum at fast |
-| noise | ≤ 5 fC | 2.79 | 2.49 | 3.28 | noise | met |
-| wake_ready | ≤ 20 us | 19.4 | 19.4 | 19.4 | run | met |
-| wake_baseline | ≤ 5 mV | 1.41 | 1.49 | 1.37 | run | met |
-| power_enabled | ≤ 2.5 mW | 1.81 | | | run | met |
-| current_disabled | ≤ 5 uA | | | 2.91 | run | met; with the sequencer's leakage, 4.6 uA (below) |
-| csa_phase_margin | ≥ 50 deg | 61.4 | 86.4 | 55.9 | csa_loop | met |
-| shaper_phase_margin | ≥ 50 deg | 78.2 | 95.1 | 59.4 | shaper_loop | met |
-| buffer_phase_margin | ≥ 50 deg | 59.9 | 56.8 | 60.2 | buffer_loop | met |
-| model_centre_frequency | ≤ 5 % | 1.15 | 0.98 | 1.46 | model | met |
-| sequencer_bench | ≤ 0  | 0 | | | seq_bench | met |
-| sequencer_violations | ≤ 0  | 0 | | | seq_flow | met |
-| sequencer_slack | ≥ 0 ns | 0.216 | | | seq_flow | met, hold at the fast Liberty corner |
-| thd | ≤ -40 dBc | -50.4 | -48.2 | -54.9 | model | stretch, met |
-| multiplier_q_band | ≥ 20  | 91.2 | 127 | 56.8 | ymult | stretch, met |
-| headroom | ≥ 100 mV | | -6.72 | | headroom | pending |
-| port_loop_margin | ≥ 30 deg | 61.3 | 61.5 | 60.5 | port_loop | met |
-| port_loop_margin_fast_cold | ≥ 30 deg | | | 58.7 (-40 C) | port_loop | met |
-| csa_gain_200k | ≥ 250  | 479 | 464 | 459 | csa_loop | met |
-| output_rest | ≤ 20 mV | 3.85 to 12.1 | 7.98 to 16.5 | 0.19 to 8.34 | ac | met |
-| inp_step | ≤ 1 mV | 0.112 | 0.255 | 0.588 | run | met |
-| wake_mismatch | ≤ 5 mV | 1.38 to 5.81 | 2.20 to 6.80 | 1.61 to 3.77 | run | pending |
-| inp_step_mismatch | ≤ 1 mV | 0.103 to 0.196 | 0.210 to 0.495 | 0.520 to 0.662 | run | met |
+| noise | ≤ 5 fC | 2.79 | 2.49 | 3.28 | noise | met, 34 % under 5 at fast |
+| wake_ready | ≤ 20 us | 19.4 | 19.4 | 19.4 | run | met, 0.65 us under 20 |
+| wake_baseline | ≤ 5 mV | 1.41 | 1.49 | 1.37 | run | met, 3.5 mV under 5 at slow; numerical error not measured (below) |
+| power_enabled | ≤ 2.5 mW | 1.81 | | | run | met, 28 % under 2.5 |
+| current_disabled | ≤ 5 uA | | | 2.91 | run | met, 42 % under 5; with the sequencer's leakage, 4.6 uA (below) |
+| csa_phase_margin | ≥ 50 deg | 61.4 | 86.4 | 55.9 | csa_loop | met, 5.9 deg above 50 at fast |
+| shaper_phase_margin | ≥ 50 deg | 78.2 | 95.1 | 59.4 | shaper_loop | met, 9.4 deg above 50 at fast |
+| buffer_phase_margin | ≥ 50 deg | 59.9 | 56.8 | 60.2 | buffer_loop | met, 6.8 deg above 50 at slow |
+| model_centre_frequency | ≤ 5 % | 1.15 | 0.98 | 1.46 | model | met, 3.5 points under 5 at fast |
+| sequencer_bench | ≤ 0  | 0 | | | seq_bench | met, no failure |
+| sequencer_violations | ≤ 0  | 0 | | | seq_flow | met, no violation |
+| sequencer_slack | ≥ 0 ns | 0.216 | | | seq_flow | met, 0.216 ns above 0, hold at the fast Liberty corner |
+| thd | ≤ -40 dBc | -50.4 | -48.2 | -54.9 | model | stretch, met, 8.2 dB under -40 at slow |
+| multiplier_q_band | ≥ 20  | 91.2 | 127 | 56.8 | ymult | stretch, met, 2.8 times 20 at fast |
+| headroom | ≥ 100 mV | | -6.72 | | headroom | pending, 107 mV short of 100 |
+| port_loop_margin | ≥ 30 deg | 61.3 | 61.5 | 60.5 | port_loop | met, 30.5 deg above 30 at fast |
+| port_loop_margin_fast_cold | ≥ 30 deg | | | 58.7 (-40 C) | port_loop | met, 28.7 deg above 30 |
+| csa_gain_200k | ≥ 250  | 479 | 464 | 459 | csa_loop | met, 84 % above 250 at fast |
+| output_rest | ≤ 20 mV | 3.85 to 12.1 | 7.98 to 16.5 | 0.19 to 8.34 | ac | met, 3.5 mV under 20 at slow |
+| inp_step | ≤ 1 mV | 0.112 | 0.255 | 0.588 | run | met, 0.41 mV under 1 at fast |
+| wake_mismatch | ≤ 5 mV | 1.38 to 5.81 | 2.20 to 6.80 | 1.61 to 3.77 | run | pending, 1.8 mV over 5 at slow; numerical error not measured (below) |
+| inp_step_mismatch | ≤ 1 mV | 0.103 to 0.196 | 0.210 to 0.495 | 0.520 to 0.662 | run | met, 0.34 mV under 1 at fast |
 | powerup_first | ≤ 5 mV | no value | no value | 1.88 (log) | powerup | pending |
 | powerup_reenable | ≤ 5 mV | no value | no value | 2.68 (log) | powerup | pending |
 | powerup_long_enable | ≤ 5 mV | no value | no value | 3.11 (log) | powerup | pending |
-| miller_swing | ≥ 200 mV | 692 | 599 | 965 | shaper_loop | met |
-| multiplier_tank | ≤ 5  | 3.15 | 3.91 | 2.63 | ymult | met |
+| miller_swing | ≥ 200 mV | 692 | 599 | 965 | shaper_loop | met, 399 mV above 200 at slow |
+| multiplier_tank | ≤ 5  | 3.15 | 3.91 | 2.63 | ymult | met, 22 % under 5 at slow |
 | centre_frequency_slow_hot | 160 to 240 kHz | | 139 to 145 (125 C) | | ac | pending, 13 % under 160 |
 | peak_gain_slow_hot | 0.375 to 0.625 V/pC | | 0.470 (125 C) | | ac | met, 25 % above the minimum |
 | centre_frequency_fast_cold | 160 to 240 kHz | | | 261 to 280 (-40 C) | ac | pending, 17 % over 240 |
@@ -155,6 +155,13 @@ those rows have no value there (Design notes, 6.9), and the sign-off counts
 them as not measured. The fast figures are read from that run's log.
 The noise figure is the integrated output noise from 50 kHz to 1 MHz divided
 by the peak gain, from `.noise`.
+
+The wake-up figures (wake_baseline, wake_mismatch and the power-up rows)
+carry the simulator's own error, which has not been measured on the
+extracted core with Gear's rule. On the schematic core, the run bench's 5 ns
+steps gave a baseline within 0.1 mV of that of 1 ns steps (Design notes,
+6.8). No figure of the error is stated beside these rows until that run is
+made on the extracted core.
 
 The disabled current on the transistors leaves out the sequencer, which runs
 as RTL in the benches. `make seq-leakage` synthesises it with
