@@ -12,7 +12,7 @@ BUILD          := build
 
 TYPICAL_BENCHES := ac tune noise run headroom ymult csa_loop shaper_loop buffer_loop
 
-.PHONY: all rtl model seq-bench seq-flow layout picture plots typical crossings seq-leakage test signoff check clean
+.PHONY: all rtl model seq-bench seq-flow seq-spice layout picture plots typical crossings seq-leakage test signoff check clean
 
 all: typical
 
@@ -88,6 +88,25 @@ seq-flow:
 	    --drc-report $(FLOW_WORK)/reports/$(FLOW_STAGES)/5_route_drc.rpt \
 	    $(foreach corner,$(FLOW_CORNERS),--timing $(corner):$(FLOW_BUILD)/sta_$(corner).log)
 
+# The routed sequencer as the kit's cell subcircuits, for the disabled-current
+# bench. The flow is run again only when its sources are newer than its result.
+SEQ_ODB   := $(FLOW_WORK)/results/$(FLOW_STAGES)/6_final.odb
+SEQ_SPICE := $(SEQ_BUILD)/wake_sequencer.spice
+SEQ_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+seq-spice: $(SEQ_SPICE)
+
+$(SEQ_ODB): rtl/wake_sequencer.sv flow/seq_config.mk flow/seq.sdc flow/seq_post_cts.tcl
+	$(MAKE) --no-print-directory seq-flow
+
+$(SEQ_SPICE): $(SEQ_ODB) flow/seq_spice.tcl
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	SEQ_ODB=$(SEQ_ODB) SEQ_CELLS=$(SEQ_CELLS) SEQ_SPICE=$@ \
+	    openroad -no_init -exit flow/seq_spice.tcl > $(SEQ_BUILD)/seq_spice.log 2>&1 || \
+	    { cat $(SEQ_BUILD)/seq_spice.log >&2; rm -f $@; echo "seq-spice: netlist not written" >&2; exit 1; }
+	@test -s $@
+
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
@@ -160,7 +179,7 @@ signoff: rtl layout model
 	    signoff run $$config || exit 1; \
 	done
 
-check: rtl layout model test signoff
+check: rtl layout model seq-spice test signoff
 
 clean:
 	rm -rf $(BUILD)

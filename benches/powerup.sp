@@ -53,13 +53,18 @@ Ven_src  en_src 0 pwl(0 0
 Ren      en_src en 50
 Cen      en     0  20f
 
-* The clock runs through each enable and stops while the channel is down.
-* Each start puts en at another phase of the clock (25, 125 and 230 ns after
-* a rising edge), and a rising edge falls inside the short pulse.
+* The clock runs from 1 us before each enable until a few us after its
+* ready, and stops for the rest of the enable and while down. After ready
+* the sequencer's phase flops are gated off and its outputs hold, so the
+* clock has no path into the channel, and its edges would only force short
+* time steps through the long enable. Each start puts en at another phase
+* of the clock (25, 125 and 230 ns after a rising edge), and a rising edge
+* falls inside the short pulse.
+.param clk_periods = 100
 Vclk0    clk_src c1 pulse(0 {vdd} {t_pulse - 1u + 40n} 2n 2n 123n 250n 8)
-Vclk1    c1      c2 pulse(0 {vdd} {t_en1 - 1u - 25n} 2n 2n 123n 250n 330)
-Vclk2    c2      c3 pulse(0 {vdd} {t_en2 - 1u - 125n} 2n 2n 123n 250n 4810)
-Vclk3    c3      0  pulse(0 {vdd} {t_en3 - 1u - 230n} 2n 2n 123n 250n 250)
+Vclk1    c1      c2 pulse(0 {vdd} {t_en1 - 1u - 25n}   2n 2n 123n 250n {clk_periods})
+Vclk2    c2      c3 pulse(0 {vdd} {t_en2 - 1u - 125n}  2n 2n 123n 250n {clk_periods})
+Vclk3    c3      0  pulse(0 {vdd} {t_en3 - 1u - 230n}  2n 2n 123n 250n {clk_periods})
 Rclk     clk_src clk 50
 Cclk     clk     0   20f
 
@@ -91,6 +96,10 @@ set num_threads=1
 * Gear's rule: the trapezoidal rule rings on the port-2 shunt and needs
 * about four times the Newton iterations a time point (design notes 6.8).
 option method=gear
+* ngspice lowers the truncation tolerance from 7 to 1 once the circuit holds
+* an XSPICE device. While down, the floating shaper nodes then hold the steps
+* near 4 ns and the bench does not finish, so the default is restored.
+set xtrtol=7
 save v(out) v(en) v(ready) v(xrx.inp)
 tran 5n $&t_stop 0 1u
 
@@ -113,9 +122,9 @@ end
 * Three wake-ups
 * ----------------------------------------------------------------------------
 * The short pulse must not raise ready, so the first rise of ready belongs
-* to the first full enable. The largest step is 1 us, so the steps are set
-* by the clock edges while enabled. Against the run bench's 5 ns steps this
-* reads up to about 1.3 mV apart.
+* to the first full enable. After ready the steps follow the truncation
+* error alone. At tt a variant that held them near 2 ns through each
+* wake-up read the second wake-up 2.3 mV lower.
 let half = vdd_level/2
 meas tran t_ready1 when v(ready)=half rise=1
 meas tran t_ready2 when v(ready)=half rise=2

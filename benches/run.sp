@@ -13,25 +13,32 @@ run  --  wake-up with the sequencer, then a 200 kHz charge burst
 * ----------------------------------------------------------------------------
 * Supplies, reference, code
 * ----------------------------------------------------------------------------
+* The nominal code is 8. Rows at the ends of the range set code.
+.param code = 8
 Vdd   vdd  0 {vdd}
 Iref  0    iref 10u
-Vk0   k0   0 0
-Vk1   k1   0 0
-Vk2   k2   0 0
-Vk3   k3   0 {vdd}
+Vk0   k0   0 {vdd*(code%2)}
+Vk1   k1   0 {vdd*(floor(code/2)%2)}
+Vk2   k2   0 {vdd*(floor(code/4)%2)}
+Vk3   k3   0 {vdd*(floor(code/8)%2)}
 
 * ----------------------------------------------------------------------------
 * Enable, clock and test burst
 * ----------------------------------------------------------------------------
 * en rises at 5 us and the 4 MHz clock has 2 ns edges. The burst starts at
-* 260 us.
+* 130 us.
+*
+* The clock stops after 120 periods, about 5.5 us after ready. From ready on
+* the sequencer gates its phase flops and the clock has no path into the
+* channel, but every edge forces a breakpoint, and with 5 ns steps the
+* output walks by about 0.9 mV from edge to edge (design notes 6.11).
 Ven_src  en_src  0 pwl(0 0 5u 0 5.002u {vdd})
 Ren      en_src  en 50
 Cen      en      0 20f
-Vclk_src clk_src 0 pulse(0 {vdd} 0.1u 2n 2n 123n 250n)
+Vclk_src clk_src 0 pulse(0 {vdd} 0.1u 2n 2n 123n 250n 120)
 Rclk     clk_src clk 50
 Cclk     clk     0 20f
-Vburst   test    0 sin(0 {qburst} 200k 260u)
+Vburst   test    0 sin(0 {qburst} 200k 130u)
 
 * ----------------------------------------------------------------------------
 * Sequencer
@@ -61,11 +68,11 @@ option method=gear
 * ----------------------------------------------------------------------------
 * The final baseline is where the same instance settles before the burst.
 * An operating point cannot be added, because the Icarus co-simulation runs
-* only once in a process. Steps are held to 5 ns throughout, because longer
-* ones move the output by up to 4 mV after the wake-up (2 ns agrees within
-* 0.3 mV).
+* only once in a process. Steps are held to 2 ns throughout. With 5 ns the
+* output steps by about 1 mV where the clock stops, and the baseline reads
+* 0.5 mV above that of 1 ns steps (design notes 6.11).
 save v(out) v(en) v(ready) v(vdd) i(vdd) v(xrx.inp) @r.xrx.xchan.xcsa.xrf.rend1[i]
-tran 5n 290u 0 5n
+tran 2n 160u 0 2n
 
 let half = v(vdd)[0]/2
 meas tran t_enable when v(en)=half rise=1
@@ -87,8 +94,8 @@ print power_mw
 * The last 10 us before the burst. The 10 us that end 50 us earlier must
 * agree within 0.5 mV, or the window was too short to call the output
 * settled.
-meas tran out_final avg v(out) from=250u to=260u
-meas tran out_earlier avg v(out) from=200u to=210u
+meas tran out_final avg v(out) from=120u to=130u
+meas tran out_earlier avg v(out) from=70u to=80u
 let drift_mv = abs(out_final - out_earlier)*1e3
 print out_final drift_mv
 if drift_mv > 0.5
@@ -96,7 +103,7 @@ if drift_mv > 0.5
   let stop_on_drift = no_such_vector
 end
 
-let window = (time ge t_ready) * (time le 260u)
+let window = (time ge t_ready) * (time le 130u)
 let distance = abs(v(out) - out_final)*window
 let baseline_mv = vecmax(distance)*1e3
 meas tran out_at_ready find v(out) at=t_ready
@@ -115,9 +122,9 @@ print inp_step_mv
 * Settled, the current in Rf is the leakage onto inx plus the current that
 * moves the transducer (C0 + Cm = 220 pF) while vref still follows VCM_CSA
 * through its tie. The second part is taken off.
-meas tran rf_current avg @r.xrx.xchan.xcsa.xrf.rend1[i] from=250u to=260u
-meas tran inp_earlier avg v(xrx.inp) from=200u to=210u
-meas tran inp_final avg v(xrx.inp) from=250u to=260u
+meas tran rf_current avg @r.xrx.xchan.xcsa.xrf.rend1[i] from=120u to=130u
+meas tran inp_earlier avg v(xrx.inp) from=70u to=80u
+meas tran inp_final avg v(xrx.inp) from=120u to=130u
 let ramp_current = 220e-12*(inp_final - inp_earlier)/50e-6
 let rf_current_na = abs(rf_current)*1e9
 let inx_leak_na = abs(rf_current - ramp_current)*1e9
@@ -126,8 +133,8 @@ print rf_current_na inx_leak_na
 * ----------------------------------------------------------------------------
 * Burst gain
 * ----------------------------------------------------------------------------
-meas tran out_max max v(out) from=280u to=290u
-meas tran out_min min v(out) from=280u to=290u
+meas tran out_max max v(out) from=150u to=160u
+meas tran out_min min v(out) from=150u to=160u
 let burst_vpc = (out_max - out_min)/2/qburst
 print burst_vpc
 
@@ -135,7 +142,7 @@ print burst_vpc
 * Curves for the datasheet
 * ----------------------------------------------------------------------------
 * The curves are copied onto a 20 ns grid to keep the files small. The
-* analysis above keeps its own 5 ns steps.
+* analysis above keeps its own 2 ns steps.
 set wr_singlescale
 set wr_vecnames
 set tran_plot = $curplot
@@ -148,7 +155,7 @@ let ready = interpolate({$tran_plot}.v(ready))
 wrdata run_wake.txt out en ready
 
 setplot new
-compose time start=255u stop=290u step=20n
+compose time start=125u stop=160u step=20n
 setscale time
 let out = interpolate({$tran_plot}.v(out))
 wrdata run_burst.txt out

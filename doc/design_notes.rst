@@ -154,6 +154,36 @@ entries say so.
    resolved them yet. The sign-off run of this revision reads 33.4, 24.1
    and 2.6 mV there against a baseline that it refuses (1.14).
 
+1.17 Switches waiting for the synchronised enable
+   A latch in the control drivers is set by the first pre and cleared by en
+   low, with the clear winning. The reset switch and the stand-in (through
+   rst) and the input short now wait for it, as the VCM buffer switch
+   already waited for pre. In a logic check at tt with the sequencer,
+   enables of 0.1, 0.3 and 0.55 us never set the latch and no switch moved,
+   and enables of 0.8 us to 30 us set and cleared it once each, the
+   narrowest pulse on rst, short_b or buf_b being 117 ns. The Rf switch
+   still follows en. The first wake-ups at slow did not improve (1.16).
+
+   Set by pre alone, the latch had two operating points in the benches that
+   hold the enabled state with static controls, where pre is low. With
+   mismatch the solver chose either, and with sync low the input short
+   closed: the ac bench at tt read centres up to 2231 kHz in 12 of 20
+   samples and an output 268 mV from mid-supply in one. conn, which is high
+   from the connection until en falls, now sets the latch too, and the same
+   run reads 191.3 to 207.8 kHz.
+
+1.18 Transducer stepped at the connection after supply-up (open)
+   In the power-up bench at slow (hand run of the processed deck), VCM_CSA
+   fell from 0.8101 to 0.8040 V in the first 8 us after the first enable.
+   The transducer, held to VCM_CSA through 100 kOhm, needs about 20 us with
+   C0 to follow, so at the connection (cycle 36) inp was stepped from 0.8085
+   to 0.8053 V. The motional branch then rang, and the output swung by 20 to
+   30 mV at about 200 kHz past ready. Before the second wake-up vref had
+   risen to 0.847 V in the 200 us off time, and the step was 3 mV. After the
+   long enable it was 0.5 mV, which gives 5.2 mV. The keep-alive level of
+   VCM_CSA must match its enabled level, or the hold must be faster, or the
+   connection later. This is the cause of 1.16.
+
 2. Capacitance multiplier
 -------------------------
 
@@ -379,6 +409,69 @@ entries say so.
    fast stages had different built-in offsets. Their loads were resized so the
    integrator, slow-stage and fast-stage nodes sit within 50 mV of each other.
 
+3.8 Headroom at slow (open)
+   The FVF current source XMps sat at the edge of saturation at slow, and
+   the headroom row read -6.7 mV against 100 mV. Widening XMps at the same
+   current cost the buffer loop 10 degrees (3.4). Its cascode-bias diode
+   XMpcd is now narrower and longer (1 / 2.5 um), which lowers y by about
+   0.15 V, and the zero resistor of the local loop is shortened to 30 um to
+   hold the buffer loop's margin. XMps then has 145 mV at slow, the buffer
+   loop 59.4 / 55.1 / 54.7 degrees at tt / slow / fast, and the centre and
+   peak gain at tt moved by under 0.1 %. The row reads 77.1 mV, set by the
+   shaper amplifier's tail XMnt. Doubling that tail, its diode and the
+   second-stage sink at the same currents gave the tail 101.3 mV (a
+   hand-edited copy of the processed headroom deck at slow, shaper loop not
+   run), but the multiplier's Gm1 pair then sets the row at 78.3 mV, and
+   Gm2 and Gm4 have 93 to 96 mV. Those pairs move only with a redrawn core,
+   so the shaper amplifier was left as it is.
+
+3.9 One servo input stage for both modes
+   The servo's fast and slow input stages had independent offsets, and the
+   hand-over left their difference on the output (1.15). The servo now has
+   one lvt PMOS pair on a switched tail (66 nA in slow mode, about 5 uA in
+   fast mode) and one cascoded NMOS mirror, whose cascodes hold the pair's
+   drains within 8.1 mV of each other over 20 samples. The kit's lvt PMOS
+   leaves weak inversion near 1 nA a square (gm/Id 26 at 1 nA, 19 at 20 nA),
+   and deep weak inversion at 2.5 uA a side would need a pair W/L near 2500.
+   With such a pair (W/L 2400 at 0.5 um and a 100 / 1 mirror) gm/Id rose to
+   25 and 24 in fast mode, but the mirror's gate charge left -48 mV on the
+   output 10 us after the hand-over with a 0.3 pF balance capacitor and
+   -2.4 mV with 7.2 pF, and a wider mirror on the smaller pair made the step
+   grow to 0.08 to 0.2 mV per mV of mismatch. The pair (gm/Id 27.5 and 19.2
+   in slow and fast mode at tt) and the mirror (26.0 and 18.3) therefore
+   lose gm/Id alike, and the offset step between the modes moves by only
+   0.027 mV per mV of mirror mismatch. The servo_offset bench reads at most
+   0.177, 0.107 and 0.090 mV over 20 samples at tt, slow and fast, and the
+   servo_loop bench 89.2 / 92.2, 89.4 / 93.6 and 88.9 / 90.7 degrees in
+   slow / fast mode. The fast tail is turned off by a 44 nA source over
+   about 1 us, which cut the hand-over kick in an isolated run at tt from
+   5 mV to 1.1 mV.
+
+   While down, a switch opens the output stage's source, x is tied to vbuf,
+   g is clamped to vss and the cascode divider is opened at its foot. An
+   earlier version let x float to 1.7 V at fast, and the output stage sank
+   8.4 uA from the port-2 hold switch. Clamping x and g to vss instead woke
+   the servo at full injection (-700 mV at the output, 7.3 mV baseline at
+   slow), a switch in the injection path cut the fast-mode crossover at slow
+   from 399 to 223 kHz, and opening the divider at its top let 0.19 uA leak
+   into the g clamp.
+
+   In the channel at slow, fast mode ended unsettled in some mismatch
+   samples (hand runs of the run bench's deck with the servo's nodes
+   saved). The CSA output moved by up to 33 mV during the auto-zero, port 2
+   followed, and about 0.7 uA reached the summing node through R1. The
+   servo wound up and the output jumped by 270 mV when the precharge ended,
+   and fast mode ended at cycle 48 while it still followed the connection
+   transient, so the release at cycle 51 left the slow mode about 50 mV to
+   remove. The slow tail was raised from 22 nA to 66 nA, which puts the
+   slow-mode crossover at 4.0 to 4.5 kHz over the corners and brings the
+   nominal drift at slow and fast just under the run bench's 0.5 mV. Three
+   of five samples at slow still end the window moving (open). A fast mode
+   that covers the release, or smaller CSA transients during the auto-zero,
+   should settle them. Starting the fast tail gently through long gate
+   switches (0.42 / 20 um) made the transient fail at slow (time step too
+   small) and was dropped.
+
 4. Bias and references
 ----------------------
 
@@ -566,6 +659,79 @@ entries say so.
    run bench's mismatch samples and the power-up bench, which reached its
    35-minute limit at tt and slow (6.9).
 
+6.11 Numerical error of the run bench
+   The run bench's deck at tt (revision 9ce3210, extracted core, Gear's
+   rule) was rerun by hand with signoff's start-up file, and each variant
+   was compared with the same deck at 1 ns steps. The table gives ngspice's
+   rusage counts, the bench's own figures and the largest distance of the
+   output from the 1 ns run between ready and the burst (deviation). The
+   walk is the peak-to-peak output around its 2 us running mean from 100 to
+   260 us. CPU times are from runs beside other simulations.
+
+   ==========================  =======  ========  =========  ========  ========  =========  =====
+   variant                     CPU (s)  points    Newton     baseline  burst     deviation  walk
+                                                  iterations (mV)      (V/pC)    (mV)       (mV)
+   ==========================  =======  ========  =========  ========  ========  =========  =====
+   1 ns, clock running         1111     330,734   833,330    1.380     0.4783    0          0.15
+   5 ns, clock running         330      110,528   304,901    1.407     0.4805    0.92       0.91
+   1 ns, clock stopped         837      295,665   639,963    1.394     0.4782    0.16       0.04
+   2 ns, clock stopped         464      150,566   319,123    1.484     0.4772    0.70       0.04
+   5 ns, clock stopped         197      65,184    146,594    1.872     0.4809    1.04       0.04
+   20 ns, clock stopped        93       26,192    85,524     9.744     0.4792    n/a        n/a
+   ==========================  =======  ========  =========  ========  ========  =========  =====
+
+   With the clock running, every edge forces a breakpoint, at which the
+   rule restarts at first order with a short step. At 5 ns the output then
+   ramps between edges and jumps back at each one, a sawtooth of 0.9 mV
+   that no circuit path explains. Where the clock stops, the output steps
+   by -0.9 mV at 5 ns and +0.7 mV at 2 ns, and the servo takes that step
+   back over about 100 us, while at 1 ns it moves by 0.09 mV. Longer steps
+   after the clock stops let the output drift (0.48 mV in 50 us at 20 ns,
+   and 76 mV over the window with a 1 us limit). Other settings did no
+   better. With the clock running: a triangular clock at 5 ns left the
+   0.9 mV walk, a smooth clock without breakpoints (a tanh-shaped sine) took
+   540 s and deviated by 0.94 mV, a 50 ns limit read 2.87 mV, and
+   reltol = 1e-4 took 1989 s and deviated by 0.66 mV. With the clock stopped
+   and a 1 us limit, trtol = 1 changed no iteration, abstol = 1e-14 read
+   7.9 mV, and chgtol = 1e-16 had not finished after 28 CPU minutes. A
+   clock from a digital oscillator in the event domain has no breakpoints,
+   but the sequencer's co-simulation then reported time reversal when
+   analog steps were rejected, so it was not used.
+
+   The run bench therefore stops the clock 120 periods after the start,
+   about 5.5 us after ready, when the sequencer has gated its phase flops,
+   and holds its steps to 2 ns. Against the 1 ns run this moves the
+   baseline by 0.10 mV and the burst gain by 0.2 %, with a walk of 0.04 mV,
+   at 0.42 of the 1 ns run's cost. The output deviates by up to 0.7 mV
+   from the 1 ns run shortly after the clock stops, and that transient is
+   inside the baseline figure's window.
+
+
+6.12 Power-up bench time and error (open)
+   ngspice lowers the truncation tolerance from 7 to 1 once the circuit
+   holds an XSPICE device. While the channel is down, the floating shaper
+   nodes (sum, out, the amplifier's and the buffer's inner nodes) move by
+   about 50 uV from one point to the next, and with that tolerance the
+   steps stayed near 4 ns: the first 250 us after supply-up took 231 s and
+   57,508 points at tt, and the bench did not finish. The deck now restores
+   the default (xtrtol = 7), which takes 1.25 ms in 13,941 points, and the
+   clock runs only from 1 us before each enable to about 4.5 us after its
+   ready (100 periods), with no edges in the long enable and the
+   down-states. The bench then takes 2 to 5 minutes a corner. By hand at tt
+   with the servo and FVF of revision 9ce3210 it took 341 CPU s, 54,774 points and
+   378,634 Newton iterations, and at slow 127 s, 44,689 points and 124,441
+   iterations.
+
+   The figures are not yet above the bench's own error. A variant that held
+   the steps near 1.7 ns through each wake-up (a 50 MHz sine on an isolated
+   1 pF capacitor, because ngspice has no time-varying step limit) took
+   661 CPU s at tt and read 6.28 / 2.84 / 3.00 mV against 6.53 / 5.17 /
+   2.80 mV, 2.3 mV apart on the second wake-up. Holding the steps also over
+   the last 130 us of the long enable took 16 minutes and read 5.56 mV of
+   drift. In the long enable the output moves by 1 to 3 mV at about 200 kHz
+   whatever the step, so the drift check (0.2 mV) voids every run at every
+   corner (0.27, 1.10 and 0.27 mV at tt, slow and fast).
+
 7. Crossed corners
 ------------------
 
@@ -586,6 +752,20 @@ entries say so.
    R C (section 2.11 describes the K law that would fix it and why it is
    not in this revision). None of these was mended here; they stand in
    signoff/pending under crossed_corners.
+
+7.2 Crossed corners with the extracted core (open)
+   The benches of ``make crossings`` were run again, without mismatch, with
+   the extracted core and the FVF of 3.8. The loops hold at both crossings
+   (CSA 84.8 and 62.8 degrees, shaper 74.2 and 79.2, buffer 59.3 and 61.0,
+   CSA gain at 200 kHz 585 and 338), and the node-A tank Q at slow
+   transistors with low R and C is now 4.81 against 5. Missed: multiplier_q
+   7.50 against 10 and the peak gain 0.314 V/pC against 0.375 at fast
+   transistors with high R and C (also at 125 C and at 1.62 V), and
+   headroom 74.7 mV at slow transistors with low R and C (the shaper
+   amplifier's tail) and -72.1 mV at the other crossing (the Gm3 cascode
+   MC3). The centres were 281.2 kHz and 187.0 kHz. These follow the core's
+   sizes and K, which the redrawn core with the K law of architecture
+   section 4 changes (2.11), and they stand in signoff/pending.
 
 8. Sequencer and its flow
 -------------------------
@@ -619,6 +799,23 @@ entries say so.
    slow Liberty corner and its minimum RC for the fast one. The worst hold
    slack moved from 0.2170 ns with the flow's parasitics to 0.2162 ns
    (``make seq-flow``).
+
+8.5 Clock tree while down
+   The disabled-current bench simulates the routed sequencer as the kit's
+   cell subcircuits, with the receiver down and the clock running, at fast
+   (1.98 V, 125 C). With the stock clock tree the macro drew 9.76 uA against
+   5 uA, 6.26 uA of it in the sequencer, whose static leakage is only
+   0.31 uA. The rest was the clock tree, nine clkbuf_16 cells (three delay
+   buffers, the register tree and the branch to the clock gate), which runs
+   while the channel is down because the synchroniser must see en. The
+   Liberty estimate of ``make seq-leakage`` (1.75 uA at 125 C) synthesises
+   without a clock tree and could not show this. The tree is now built from
+   clkbuf_2 cells without delay buffers or dummy loads, which gave 4.76 uA
+   in all and 1.26 uA in the sequencer, with 0.205 ns of hold slack at the
+   fast Liberty corner. The kit's Liberty leakage for these cells is 6 to 15
+   times their SPICE figure (clkbuf_16 at ff and 100 C: 18.4 nA against 1.2
+   to 3.2 nA), and on the routed netlist Liberty gives about 2.5 uA more
+   than the bench. The row is judged on the SPICE cells.
 
 9. Channel model
 ----------------

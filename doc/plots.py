@@ -319,7 +319,7 @@ def plot_burst(run, out):
     axes.set_xlim(time_us[0], time_us[-1])
     axes.set_xlabel("time (us)")
     axes.set_ylabel("out - final baseline (mV)")
-    axes.set_title("Output for a 0.4 pC, 200 kHz charge burst from 260 us at tt (run bench)")
+    axes.set_title("Output for a 0.4 pC, 200 kHz charge burst from 130 us at tt (run bench)")
     axes.grid(True, color="0.85", linewidth=0.5)
     save_figure(figure, run["source"], out / "burst.png")
 

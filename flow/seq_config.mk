@@ -36,3 +36,15 @@ export PLACE_DENSITY          = 0.40
 export HOLD_SLACK_MARGIN      = 0.2
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(SEQ_FLOW)/seq_post_cts.tcl
+
+# ----------------------------------------------------------------------------
+# Clock tree
+# ----------------------------------------------------------------------------
+# The tree keeps running while the channel is down, because the synchroniser
+# must see en. It is built from the smallest clock buffer, without delay
+# buffers or dummy loads: the stock tree of clkbuf_16 cells drew 6 uA at fast
+# and 125 C, more than the disabled-current budget leaves after the receiver.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+                  -buf_list sky130_fd_sc_hd__clkbuf_2 \
+                  -root_buf sky130_fd_sc_hd__clkbuf_2 \
+                  -delay_buffer_derate 0 -dont_use_dummy_load

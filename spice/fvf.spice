@@ -22,7 +22,7 @@ XMnd   ib  ib  vss vss sky130_fd_pr__nfet_01v8 w=2    l=2    as=0.58  ad=0.58  p
 XMnp   pb  ib  vss vss sky130_fd_pr__nfet_01v8 w=2    l=2    as=0.58  ad=0.58  ps=4.58  pd=4.58  $ 10 uA into the PMOS diode
 XMnc   pc  ib  vss vss sky130_fd_pr__nfet_01v8 w=1    l=2    as=0.29  ad=0.29  ps=2.58  pd=2.58  $ 5 uA into the cascode bias
 XMpd   pb  pb  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4    l=1    as=1.16  ad=1.16  ps=8.58  pd=8.58  $ 10 uA PMOS reference
-XMpcd  pc  pc  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=2    as=0.58  ad=0.58  ps=4.58  pd=4.58   $ strong inversion, sets y near vdd - 0.3 V
+XMpcd  pc  pc  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=2.5  as=0.29  ad=0.29  ps=2.58  pd=2.58   $ strong inversion, sets y near vdd - 0.45 V for XMps
 
 * ----------------------------------------------------------------------------
 * Follower and folded shunt loop
@@ -39,7 +39,7 @@ XMf2   out x   vss vss sky130_fd_pr__nfet_01v8 w=10   l=0.5  as=2.9   ad=2.9   p
 * ----------------------------------------------------------------------------
 * Local loop compensation
 * ----------------------------------------------------------------------------
-Xrz   x   xz  vss sky130_fd_pr__res_high_po w=1 l=40     $ zero below the output pole
+Xrz   x   xz  vss sky130_fd_pr__res_high_po w=1 l=30     $ zero below the output pole, sets the loop crossover
 Xcx   xz  vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18  $ local dominant pole
 Cwx   x   vss 20f  $ estimated wire load
 Cwy   y   vss 20f  $ estimated wire load

@@ -156,12 +156,19 @@ them as not measured. The fast figures are read from that run's log.
 The noise figure is the integrated output noise from 50 kHz to 1 MHz divided
 by the peak gain, from `.noise`.
 
-The wake-up figures (wake_baseline, wake_mismatch and the power-up rows)
-carry the simulator's own error, which has not been measured on the
-extracted core with Gear's rule. On the schematic core, the run bench's 5 ns
-steps gave a baseline within 0.1 mV of that of 1 ns steps (Design notes,
-6.8). No figure of the error is stated beside these rows until that run is
-made on the extracted core.
+The wake-up figures carry the simulator's own error, measured at tt by
+running the sign-off's processed deck again at 1 ns steps (Design notes,
+6.11 and 6.12). The run bench holds its steps to 2 ns and stops the clock
+5.5 us after ready. Against 1 ns its baseline_mv reads 0.06 mV high
+(1.682 against 1.619 mV), its burst gain 0.2 % low, its drift figure
+0.14 mV low (0.029 against 0.172 mV), and the output deviates by up to
+0.59 mV from the 1 ns run in the window, right after the clock stops. So
+wake_baseline, wake_baseline_code_ends and wake_mismatch are about 0.1 mV
+uncertain, and a run whose drift lies within about 0.15 mV of the bench's
+0.5 mV limit can fall either way. The earlier 5 ns steps read the baseline
+0.74 mV high. The power-up figures are not yet above their error: a
+variant with about 1.7 ns steps through each wake-up read the second
+wake-up 2.3 mV lower at tt (6.12).
 
 The disabled current on the transistors leaves out the sequencer, which runs
 as RTL in the benches. `make seq-leakage` synthesises it with
@@ -227,6 +234,7 @@ These targets serve the parts of the check one at a time:
 | `make model` | compiles the channel model with OpenVAF |
 | `make seq-bench` | runs the sequencer's testbench and power-up test in Icarus |
 | `make seq-flow` | takes the sequencer through the stock OpenROAD flow and times it |
+| `make seq-spice` | writes the routed sequencer as the kit's cell subcircuits for the disabled-current bench |
 | `make plots` | redraws the datasheet's plots and tables from a finished `signoff run signoff/channel.toml` |
 
 `make layout` draws the multiplier core into `build/layout/`, and
@@ -249,10 +257,10 @@ with OpenROAD-flow-scripts under `FLOW_HOME`, the sky130A PDK under
 | spice/ | one hand-written subcircuit a block: csa, cmult_core, shaper_amp, fvf, servo, bias, ctrl_drv, and the parents shaper and channel |
 | rtl/wake_sequencer.sv | the wake-up sequencer |
 | model/channel.va | the Verilog-A channel model |
-| benches/ | ngspice decks: powerup, ac, tune, noise, run, headroom, ymult, csa_loop, shaper_loop, port_loop, buffer_loop, the transducer model, the crossed corners for `make crossings`, and the script that judges the headroom run |
+| benches/ | ngspice decks: powerup, ac, tune, noise, run, disabled, headroom, ymult, csa_loop, shaper_loop, port_loop, buffer_loop, servo_offset, servo_loop, the transducer model, the crossed corners for `make crossings`, and the script that judges the headroom run |
 | benches/model/ | the block decks and the model deck of the model bench |
 | benches/seq/ | the sequencer's testbench, its reference model and its power-up test |
-| flow/ | the sequencer's stock-flow configuration, constraints and timing script, and its synthesis and leakage at 125 C for `make seq-leakage` |
+| flow/ | the sequencer's stock-flow configuration, constraints and timing script, the script that writes the routed sequencer as kit-cell SPICE, and its synthesis and leakage at 125 C for `make seq-leakage` |
 | python/twoport.py | two-port Y extraction of the multiplier from .ac data |
 | python/model_bench.py, python/model_params.py | the model bench and its parameter extraction |
 | python/flow_figures.py | violations and worst slack from the flow's reports |
