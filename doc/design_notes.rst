@@ -668,17 +668,16 @@ entries say so.
    walk is the peak-to-peak output around its 2 us running mean from 100 to
    260 us. CPU times are from runs beside other simulations.
 
-   ==========================  =======  ========  =========  ========  ========  =========  =====
-   variant                     CPU (s)  points    Newton     baseline  burst     deviation  walk
-                                                  iterations (mV)      (V/pC)    (mV)       (mV)
-   ==========================  =======  ========  =========  ========  ========  =========  =====
-   1 ns, clock running         1111     330,734   833,330    1.380     0.4783    0          0.15
-   5 ns, clock running         330      110,528   304,901    1.407     0.4805    0.92       0.91
-   1 ns, clock stopped         837      295,665   639,963    1.394     0.4782    0.16       0.04
-   2 ns, clock stopped         464      150,566   319,123    1.484     0.4772    0.70       0.04
-   5 ns, clock stopped         197      65,184    146,594    1.872     0.4809    1.04       0.04
-   20 ns, clock stopped        93       26,192    85,524     9.744     0.4792    n/a        n/a
-   ==========================  =======  ========  =========  ========  ========  =========  =====
+   ====================  =======  =======  ==========  =============  ============  ==============  =========
+   variant               CPU (s)  points   iterations  baseline (mV)  burst (V/pC)  deviation (mV)  walk (mV)
+   ====================  =======  =======  ==========  =============  ============  ==============  =========
+   1 ns, clock running   1111     330,734  833,330     1.380          0.4783        0               0.15
+   5 ns, clock running   330      110,528  304,901     1.407          0.4805        0.92            0.91
+   1 ns, clock stopped   837      295,665  639,963     1.394          0.4782        0.16            0.04
+   2 ns, clock stopped   464      150,566  319,123     1.484          0.4772        0.70            0.04
+   5 ns, clock stopped   197      65,184   146,594     1.872          0.4809        1.04            0.04
+   20 ns, clock stopped  93       26,192   85,524      9.744          0.4792        n/a             n/a
+   ====================  =======  =======  ==========  =============  ============  ==============  =========
 
    With the clock running, every edge forces a breakpoint, at which the
    rule restarts at first order with a short step. At 5 ns the output then
@@ -706,6 +705,14 @@ entries say so.
    from the 1 ns run shortly after the clock stops, and that transient is
    inside the baseline figure's window.
 
+   The same comparison on this revision's deck at tt (servo of 3.9, 160 us
+   bench) gave, at 1, 2 and 5 ns: 538, 329 and 174 CPU s, 165,818, 86,038
+   and 39,196 points, 383,237, 204,144 and 93,138 Newton iterations,
+   baseline 1.619, 1.682 and 2.362 mV, burst gain 0.4795, 0.4786 and
+   0.4820 V/pC, drift figure 0.172, 0.029 and 0.457 mV, and a largest
+   deviation from the 1 ns run of 0.59 and 1.20 mV. The bench's 2 ns steps
+   thus carry 0.06 mV of the baseline and 0.14 mV of the drift figure.
+
 
 6.12 Power-up bench time and error (open)
    ngspice lowers the truncation tolerance from 7 to 1 once the circuit
@@ -731,6 +738,78 @@ entries say so.
    drift. In the long enable the output moves by 1 to 3 mV at about 200 kHz
    whatever the step, so the drift check (0.2 mV) voids every run at every
    corner (0.27, 1.10 and 0.27 mV at tt, slow and fast).
+
+6.13 Cost of every bench
+   The first table gives one run of each bench's processed deck at tt,
+   rerun by hand with signoff's start-up file and ngspice's rusage, for
+   revision 9ce3210 (before) and this revision (after). The Newton
+   iterations do not depend on the machine's load. The CPU times do: the
+   earlier runs shared the machine with two or three other simulations and
+   the later ones with seven, and csa_loop, whose iterations did not
+   change, read 10.0 s and 17.1 s. Benches not rerun by hand after the
+   change are marked n/r.
+
+   ===========  ==============  =========  ============  ==============  =========  ============
+   bench        before CPU (s)  points     iterations    after CPU (s)   points     iterations
+   ===========  ==============  =========  ============  ==============  =========  ============
+   ac           3.6             ac only    2,016         11.4            ac only    3,550
+   tune         26.7            ac only    1,598         79.5            ac only    3,416
+   noise        3.6             ac only    2,016         12.2            ac only    3,550
+   headroom     2.8             op only    1,008         7.5             op only    1,775
+   ymult        2.3             ac only    2,948         3.3             ac only    2,948
+   csa_loop     10.0            ac only    858           17.1            ac only    858
+   shaper_loop  4.2             ac only    9,131         n/r             n/r        n/r
+   port_loop    2.6             ac only    1,922         n/r             n/r        n/r
+   buffer_loop  0.4             ac only    54            n/r             n/r        n/r
+   run          330             110,528    304,901       329             86,038     204,144
+   powerup      not finished    n/a        n/a           293             n/a        n/a
+   ===========  ==============  =========  ============  ==============  =========  ============
+
+   The run bench's figures before are for 290 us at 5 ns steps with the
+   clock running, and after for 160 us at 2 ns with the clock stopped
+   (6.11). The power-up bench before had not finished after 35 minutes at
+   tt in the sign-off run, and after it took 293 CPU s in ``signoff sim``.
+   The benches with an operating point now need about 1,500 more Newton
+   iterations, because that point is reached only through gmin stepping
+   with the servo of 3.9 (open).
+
+   The second table gives each bench's whole cost at its corners, as
+   ``signoff sim`` with seven or eight parallel runs reported it (user plus
+   system time). That command runs every mismatch sample and every
+   condition of a bench's rows at each corner it is given, so for ac and
+   run it makes more runs than the sign-off, which makes 126 ac runs and 20
+   run-bench runs in all. The block benches, disabled and seq_flow are from
+   a run earlier the same day, before the servo's slow tail was raised
+   (3.9) and the enable latch was changed (1.17).
+
+   ============  ======================================  ===========
+   bench         runs                                    CPU minutes
+   ============  ======================================  ===========
+   run           8 at tt, 8 at slow, 8 at fast           35.2 / 44.5 / 49.8
+   ac            81 at tt, 81 at slow                    11.0 / 14.1
+   powerup       1 at each corner                        4.9 / 3.6 / 3.4
+   disabled      1 at fast                               4.6
+   shaper_loop   1 at each corner                        0.9 / 0.8 / 0.7
+   servo_offset  21 at each corner                       0.8 / 0.8 / 0.7
+   tune          1 at each corner                        0.6 / 0.6 / 0.9
+   seq_flow      once                                    1.0
+   model         1 at each corner                        0.3 / 0.3 / 0.3
+   others        csa_loop, port_loop, noise, ymult,      2.3 in all
+                 buffer_loop, servo_loop, headroom,
+                 seq_bench
+   ============  ======================================  ===========
+
+   One run at fast (sample 1) did not finish in the bench's 15 minutes and
+   is inside the 49.8 minutes. Without it a run-bench run costs 4.4, 5.6
+   and 5.0 CPU minutes at tt, slow and fast, against the 2 minutes aimed at,
+   so the 20 runs of the sign-off take about 99 CPU minutes. The whole
+   ``.ci/run`` on a clean clone of this revision, with an empty HOME, took
+   144.3 CPU minutes (8,523 s user, 136 s system) and 26 min 50 s on eight
+   cores, and a second run on revision 0ac5763 127.6 CPU minutes and
+   22 min 19 s, against 220 CPU minutes for revision 9ce3210. That is under the
+   150 CPU minutes aimed at, with little room, and on a two-core machine
+   it would take about 75 minutes. The run bench's samples are the first
+   place to save, with a servo whose slow mode settles sooner (3.9).
 
 7. Crossed corners
 ------------------

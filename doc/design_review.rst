@@ -514,3 +514,78 @@ the ``signoff run signoff/channel.toml`` of this revision (extracted core).
        3.11 mV) with 0.11 mV of drift at the end of the long enable; tt and
        slow did not finish in the sign-off's time (design notes 6.9).
        current_disabled 2.91 uA at fast.
+
+6. Findings of the wake-up review
+---------------------------------
+
+The review after the drawn core named the cases below for the wake-up, the
+servo and the sign-off's cost. Each was run in this revision. Results are
+from the benches named, run with ``signoff sim`` at the corners and samples
+of their rows, unless a hand run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 24 16 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - RV-2
+     - The first landing steps port 1 inside reset, and the R1 current left
+       when fast mode ends moves with tau1, which follows K. A part may run
+       at any code, and the wake-up had been run at code 8 only.
+     - serious
+     - Wake-up rows at codes 0 and 15 at tt.
+     - wake_baseline_code_ends (run bench at codes 0 and 15)
+     - Met at tt: 0.80 mV at code 0 and 3.67 mV at code 15 (run bench, 2 ns steps, 160 us). At slow and fast, run by hand with signoff sim, codes 0 and 15 gave 0.56 and 2.60 mV at slow and 1.67 and 1.90 mV at fast.
+   * - RV-3
+     - The servo's loop margin had no row, and a servo at port 2 would see
+       the R1 Ceq pole.
+     - serious
+     - The servo stays at the summing node; rows for the servo loop's
+       margin in fast and in slow mode at every corner.
+     - servo_margin_fast, servo_margin_slow (servo_loop bench)
+     - Met: 89.3 / 92.2, 89.6 / 93.6 and 89.0 / 90.7 degrees in slow / fast mode at tt, slow and fast, against 50.
+   * - RV-4
+     - The servo's fast and slow input stages had independent offsets, so
+       the hand-over left their difference on the output: wake_mismatch
+       read 5.8 mV at tt and 6.8 mV at slow against 5 mV.
+     - serious
+     - One pair and one mirror for both modes with the drains held within
+       10 mV (design notes 3.9); a servo-alone mismatch bench of 20 samples
+       at every corner first.
+     - servo_offset_step (servo_offset bench), wake_mismatch
+     - servo_offset_step met: at most 0.146, 0.064 and 0.038 mV over 20 samples at tt, slow and fast, against 0.3 mV. wake_mismatch not met: in the sign-off run 9 of its 15 runs are void because the output still moves at the end of the window (one at tt, four at slow, four at fast), as the CSA's auto-zero transient winds the servo up through R1 (design notes 3.9). Pending.
+   * - RV-5
+     - ``make check`` took about 216 CPU minutes, most of it in the run
+       bench's samples and the power-up bench's time-outs, which does not
+       fit CI's 120 minutes on a two-core machine.
+     - serious
+     - The run bench shortened to 160 us, the power-up bench's clock only
+       through each wake-up and its truncation tolerance restored, a table
+       of every bench's CPU time (design notes 6.13).
+     - cost table in the design notes, one measured CI run
+     - ``.ci/run`` on a clean clone took 144.3 and 127.6 CPU minutes in two runs (26 min 50 s and 22 min 19 s on eight cores), against 220 CPU minutes before. The run bench costs 4.4 to 5.6 CPU minutes a run against the 2 aimed at, and one mismatch sample at fast did not finish in 15 minutes.
+   * - RV-6
+     - The run bench's output walked by about 0.9 mV from clock edge to
+       clock edge in the quiet window at 5 ns steps, with no circuit path
+       for the clock, and baseline_mv included it.
+     - major
+     - The clock stops 5.5 us after ready and the steps are held to 2 ns
+       (design notes 6.11); each wake-up figure is given with its error.
+     - run and power-up benches, README
+     - At tt the run bench reads the baseline 0.06 mV above the same deck at 1 ns steps, the burst gain 0.2 % low and the walk 0.16 mV; the 5 ns steps of the earlier bench read 0.74 mV high (design notes 6.11). The power-up bench is not yet above its error (2.3 mV on the second wake-up, design notes 6.12).
+   * - WR-1
+     - The power-up bench did not finish in 35 minutes at tt and slow, so
+       its rows had no value there.
+     - major
+     - The clock runs only through each wake-up, and the deck restores the
+       truncation tolerance that ngspice lowers to 1 once an XSPICE device
+       is present (design notes 6.12).
+     - powerup_first, powerup_reenable, powerup_long_enable
+     - The bench finishes in 3.5 to 5 CPU minutes a corner. At tt it reads
+       26.9 / 4.42 / 3.66 mV (the first wake-up missed); at slow and fast
+       its drift check voids the run. Pending (design notes 1.18).

@@ -94,65 +94,73 @@ The sequencer's phases are listed below.
 The table gives every row of the specification, with its limit and the worst
 figure over the sign-off corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C,
 res and cap high) and fast (ff, 1.98 V, 125 C, res and cap low). Every figure
-comes from the `signoff run signoff/channel.toml` of revision 9ce3210
+comes from the `signoff run signoff/channel.toml` of revision 0ac5763
 (`make check` in `.ci/run` on a clean clone), which simulates the multiplier core as its extracted layout
 (capacitance only, section 7) and every other block as its schematic, with
 junction areas and estimated wire loads. Rows that are not met are listed in
-`signoff/pending` with their reasons.
+`signoff/pending` with their reasons. The datasheet's figures are still those
+of revision 9ce3210.
 
 | row | limit | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
-| function_tt | 0.375 to 0.625 V/pC | 0.481 | | | run | met, 28 % above the minimum |
-| function | 0.375 to 0.625 V/pC | 0.481 | 0.3755 | 0.584 | run | met; 0.1 % above the minimum at slow, 7 % under the maximum at fast |
-| centre_frequency | 160 to 240 kHz | 195 to 207 | 167 to 180 | 217 to 227 | ac | met; 4.2 % above 160 at slow, 5.5 % under 240 at fast |
-| tuning_low | ≤ 140 kHz | 118 | | | tune | met, 15 % under 140 |
-| tuning_high | ≥ 280 kHz | 379 | | | tune | met, 35 % over 280 |
-| tuning_best | ≤ 5 % | 0.56 | 1.78 | 3.45 | tune | met, 1.55 points under 5 at fast |
-| multiplier_q | ≥ 10  | 25.2 | 38.2 | 14.6 | ymult | met, 46 % above 10 at fast |
-| peak_gain | 0.375 to 0.625 V/pC | 0.503 | 0.422 | 0.621 | ac | met; 12 % above the minimum at slow, 0.6 % under the maximum at fast |
-| noise | ≤ 5 fC | 2.79 | 2.49 | 3.28 | noise | met, 34 % under 5 at fast |
-| wake_ready | ≤ 20 us | 19.4 | 19.4 | 19.4 | run | met, 0.65 us under 20 |
-| wake_baseline | ≤ 5 mV | 1.41 | 1.49 | 1.37 | run | met, 3.5 mV under 5 at slow; numerical error not measured (below) |
-| power_enabled | ≤ 2.5 mW | 1.81 | | | run | met, 28 % under 2.5 |
-| current_disabled | ≤ 5 uA | | | 2.91 | run | met, 42 % under 5; with the sequencer's leakage, 4.6 uA (below) |
-| csa_phase_margin | ≥ 50 deg | 61.4 | 86.4 | 55.9 | csa_loop | met, 5.9 deg above 50 at fast |
-| shaper_phase_margin | ≥ 50 deg | 78.2 | 95.1 | 59.4 | shaper_loop | met, 9.4 deg above 50 at fast |
-| buffer_phase_margin | ≥ 50 deg | 59.9 | 56.8 | 60.2 | buffer_loop | met, 6.8 deg above 50 at slow |
-| model_centre_frequency | ≤ 5 % | 1.15 | 0.98 | 1.46 | model | met, 3.5 points under 5 at fast |
-| sequencer_bench | ≤ 0  | 0 | | | seq_bench | met, no failure |
-| sequencer_violations | ≤ 0  | 0 | | | seq_flow | met, no violation |
-| sequencer_slack | ≥ 0 ns | 0.216 | | | seq_flow | met, 0.216 ns above 0, hold at the fast Liberty corner |
-| thd | ≤ -40 dBc | -50.4 | -48.2 | -54.9 | model | stretch, met, 8.2 dB under -40 at slow |
-| multiplier_q_band | ≥ 20  | 91.2 | 127 | 56.8 | ymult | stretch, met, 2.8 times 20 at fast |
-| headroom | ≥ 100 mV | | -6.72 | | headroom | pending, 107 mV short of 100 |
-| port_loop_margin | ≥ 30 deg | 61.3 | 61.5 | 60.5 | port_loop | met, 30.5 deg above 30 at fast |
-| port_loop_margin_fast_cold | ≥ 30 deg | | | 58.7 (-40 C) | port_loop | met, 28.7 deg above 30 |
-| csa_gain_200k | ≥ 250  | 479 | 464 | 459 | csa_loop | met, 84 % above 250 at fast |
-| output_rest | ≤ 20 mV | 3.85 to 12.1 | 7.98 to 16.5 | 0.19 to 8.34 | ac | met, 3.5 mV under 20 at slow |
-| inp_step | ≤ 1 mV | 0.112 | 0.255 | 0.588 | run | met, 0.41 mV under 1 at fast |
-| wake_mismatch | ≤ 5 mV | 1.38 to 5.81 | 2.20 to 6.80 | 1.61 to 3.77 | run | pending, 1.8 mV over 5 at slow; numerical error not measured (below) |
-| inp_step_mismatch | ≤ 1 mV | 0.103 to 0.196 | 0.210 to 0.495 | 0.520 to 0.662 | run | met, 0.34 mV under 1 at fast |
-| powerup_first | ≤ 5 mV | no value | no value | 1.88 (log) | powerup | pending |
-| powerup_reenable | ≤ 5 mV | no value | no value | 2.68 (log) | powerup | pending |
-| powerup_long_enable | ≤ 5 mV | no value | no value | 3.11 (log) | powerup | pending |
-| miller_swing | ≥ 200 mV | 692 | 599 | 965 | shaper_loop | met, 399 mV above 200 at slow |
-| multiplier_tank | ≤ 5  | 3.15 | 3.91 | 2.63 | ymult | met, 22 % under 5 at slow |
-| centre_frequency_slow_hot | 160 to 240 kHz | | 139 to 145 (125 C) | | ac | pending, 13 % under 160 |
-| peak_gain_slow_hot | 0.375 to 0.625 V/pC | | 0.470 (125 C) | | ac | met, 25 % above the minimum |
-| centre_frequency_fast_cold | 160 to 240 kHz | | | 261 to 280 (-40 C) | ac | pending, 17 % over 240 |
-| peak_gain_fast_cold | 0.375 to 0.625 V/pC | | | 0.575 (-40 C) | ac | met, 8 % under the maximum |
-| centre_frequency_fast_low_supply | 160 to 240 kHz | | | 219 to 230 (1.62 V) | ac | met, 4.2 % under 240 |
-| peak_gain_fast_low_supply | 0.375 to 0.625 V/pC | | | 0.603 (1.62 V) | ac | met, 3.5 % under the maximum |
+| function_tt | 0.375 to 0.625 V/pC | 0.479 | | | run | met, 23.4 % under the maximum |
+| function | 0.375 to 0.625 V/pC | 0.479 | 0.387 | 0.584 | run | met, 3.3 % above the minimum |
+| centre_frequency | 160 to 240 kHz | 190.4 to 207.2 | 163.4 to 179.9 | 211.9 to 227.6 | ac | met, 2.1 % above the minimum |
+| tuning_low | ≤ 140 kHz | 118.2 | | | tune | met, 15.6 % under the maximum |
+| tuning_high | ≥ 280 kHz | 376.2 | | | tune | met, 34.3 % above the minimum |
+| tuning_best | ≤ 5 % | 0.139 | 2.09 | 2.71 | tune | met, 45.9 % under the maximum |
+| multiplier_q | ≥ 10  | 25.20 | 38.19 | 14.59 | ymult | met, 45.9 % above the minimum |
+| peak_gain | 0.375 to 0.625 V/pC | 0.508 | 0.426 | 0.627 | ac | pending |
+| noise | ≤ 5 fC | 2.78 | 2.48 | 3.26 | noise | met, 34.8 % under the maximum |
+| wake_ready | ≤ 20 us | 19.35 | 19.35 | 19.35 | run | met, 3.2 % under the maximum |
+| wake_baseline | ≤ 5 mV | 1.68 | 2.84 | 2.09 | run | met, 43.2 % under the maximum |
+| power_enabled | ≤ 2.5 mW | 1.81 | | | run | met, 27.4 % under the maximum |
+| current_disabled | ≤ 5 uA | | | 3.21 | run | met, 35.9 % under the maximum |
+| csa_phase_margin | ≥ 50 deg | 61.35 | 86.45 | 55.91 | csa_loop | met, 11.8 % above the minimum |
+| shaper_phase_margin | ≥ 50 deg | 77.85 | 97.57 | 54.41 | shaper_loop | met, 8.8 % above the minimum |
+| buffer_phase_margin | ≥ 50 deg | 59.36 | 55.09 | 54.67 | buffer_loop | met, 9.3 % above the minimum |
+| model_centre_frequency | ≤ 5 % | 1.27 | 1.22 | 1.58 | model | met, 68.5 % under the maximum |
+| sequencer_bench | ≤ 0  | 0 | | | seq_bench | met |
+| sequencer_violations | ≤ 0  | 0 | | | seq_flow | met |
+| sequencer_slack | ≥ 0 ns | 0.204 | | | seq_flow | met |
+| thd | ≤ -40 dBc | -50.62 | -48.41 | -55.20 | model | stretch, met, 21.0 % under the maximum |
+| multiplier_q_band | ≥ 20  | 91.22 | 127.3 | 56.81 | ymult | stretch, met, 2.8 times the limit |
+| headroom | ≥ 100 mV | | 77.11 | | headroom | pending |
+| port_loop_margin | ≥ 30 deg | 61.35 | 61.49 | 60.62 | port_loop | met, 2.0 times the limit |
+| port_loop_margin_fast_cold | ≥ 30 deg | | | 58.77 (-40 C) | port_loop | met, 95.9 % above the minimum |
+| csa_gain_200k | ≥ 250  | 478.7 | 463.7 | 459.0 | csa_loop | met, 83.6 % above the minimum |
+| output_rest | ≤ 20 mV | 4.51 to 14.59 | 8.51 to 19.03 | 1.02 to 10.73 | ac | met, 4.8 % under the maximum |
+| inp_step | ≤ 1 mV | 0.11 | 0.256 | 0.595 | run | met, 40.5 % under the maximum |
+| wake_mismatch | ≤ 5 mV | 1.61 to 3.41 (1 of 5 void) | 2.54 (4 of 5 void) | 2.08 (4 of 5 void) | run | pending |
+| inp_step_mismatch | ≤ 1 mV | 0.105 to 0.174 (1 of 5 void) | 0.253 (4 of 5 void) | 0.563 (4 of 5 void) | run | pending |
+| powerup_first | ≤ 5 mV | 26.92 | void | void | powerup | pending |
+| powerup_reenable | ≤ 5 mV | 4.42 | void | void | powerup | pending |
+| powerup_long_enable | ≤ 5 mV | 3.66 | void | void | powerup | pending |
+| miller_swing | ≥ 200 mV | 655.8 | 576.6 | 910.8 | shaper_loop | met, 2.9 times the limit |
+| multiplier_tank | ≤ 5  | 3.15 | 3.91 | 2.63 | ymult | met, 21.8 % under the maximum |
+| wake_baseline_code_ends | ≤ 5 mV | 0.795 to 3.67 | | | run | met, 26.5 % under the maximum |
+| current_disabled_total | ≤ 5 uA | | | 4.65 | disabled | met, 6.9 % under the maximum |
+| servo_offset_step | ≤ 0.3 mV | 0.0019 to 0.146 | 0.0014 to 0.0643 | 0.000499 to 0.0375 | servo_offset | met, 51.4 % under the maximum |
+| servo_margin_fast | ≥ 50 deg | 92.22 | 93.59 | 90.71 | servo_loop | met, 81.4 % above the minimum |
+| servo_margin_slow | ≥ 50 deg | 89.34 | 89.55 | 89.00 | servo_loop | met, 78.0 % above the minimum |
+| centre_frequency_slow_hot | 160 to 240 kHz | | 136.1 to 145.8 (125 C) | | ac | pending |
+| peak_gain_slow_hot | 0.375 to 0.625 V/pC | | 0.475 (125 C) | | ac | met, 24.0 % under the maximum |
+| centre_frequency_fast_cold | 160 to 240 kHz | | | 254.2 to 280.7 (-40 C) | ac | pending |
+| peak_gain_fast_cold | 0.375 to 0.625 V/pC | | | 0.58 (-40 C) | ac | met, 7.1 % under the maximum |
+| centre_frequency_fast_low_supply | 160 to 240 kHz | | | 214.2 to 229.9 (1.62 V) | ac | met, 4.2 % under the maximum |
+| peak_gain_fast_low_supply | 0.375 to 0.625 V/pC | | | 0.608 (1.62 V) | ac | met, 2.7 % under the maximum |
 
 The rows from headroom on are the project's own, taken from the design
 review (Design review). The centre-frequency and output rest rows run
 20 fixed-seed mismatch samples at each corner, and wake_mismatch and
 inp_step_mismatch five. The last six rows hold the centre and the peak gain at
 the crossed conditions: the corner's transistors, R and C with the other end
-of the temperature range, or with the lowest supply. The power-up bench on
-the extracted core did not finish in the sign-off's time at tt and slow, so
-those rows have no value there (Design notes, 6.9), and the sign-off counts
-them as not measured. The fast figures are read from that run's log.
+of the temperature range, or with the lowest supply. The code-end row runs
+the wake-up at codes 0 and 15 at tt, and the servo rows hold the servo's
+offset step between its modes over 20 samples and its loop margin in each
+mode. A run-bench or power-up run whose output still moves at the end of its
+window is void, and the sign-off counts such a row as not measured (no
+value).
 The noise figure is the integrated output noise from 50 kHz to 1 MHz divided
 by the peak gain, from `.noise`.
 
@@ -170,13 +178,15 @@ uncertain, and a run whose drift lies within about 0.15 mV of the bench's
 variant with about 1.7 ns steps through each wake-up read the second
 wake-up 2.3 mV lower at tt (6.12).
 
-The disabled current on the transistors leaves out the sequencer, which runs
-as RTL in the benches. `make seq-leakage` synthesises it with
-sky130_fd_sc_hd and reads 0.90 uW of leakage at the hottest Liberty corner
-(100 C, 1.95 V), 0.46 uA; the kit's off-current slope from 100 C to 125 C
-(3.2 for both device types, from `flow/leak_slope.sp`) takes it to 1.5 uA at
-125 C, and the clock power of the same analysis (0.30 uW) adds 0.15 uA, so
-the macro draws about 4.6 uA disabled at fast against 5 uA.
+The disabled current with the sequencer is judged by current_disabled_total:
+the disabled bench simulates the routed sequencer from `make seq-spice` as
+the kit's sky130_fd_sc_hd cell subcircuits, with the receiver down and the
+clock running, at fast (1.98 V, 125 C). The sequencer's clock tree runs
+while the channel is down, and it is built from clkbuf_2 cells (Design
+notes, 8.5). The kit's Liberty files give the same cells about 2.5 uA more
+leakage than their SPICE models at 125 C, so the figure stands on the SPICE
+cells. `make seq-leakage` (outside CI) still gives the Liberty estimate
+without a clock tree.
 
 The model rows read the Verilog-A channel model (`model/channel.va`), which
 `make model` compiles with OpenVAF. At each corner the model bench
@@ -242,9 +252,11 @@ These targets serve the parts of the check one at a time:
 Python module, `$PYTHON_EXE`).
 
 `.ci/run` installs what the checks use and calls `make check`. On a clean
-clone of revision 9ce3210 it took 37 min 27 s on eight cores and 220 CPU
-minutes (user and system time). The power-up bench is the longest run, and it
-reaches its 35-minute limit at tt and slow (Design notes, 6.9). The machine must
+clone of revision 0ac5763 with an empty HOME it took 22 min 19 s on eight
+cores and 127.6 CPU minutes (user and system time), and 144.3 CPU minutes
+for revision 67eece9, against 220 CPU minutes for revision 9ce3210, so a
+two-core machine needs about 65 to 75 minutes. The run
+bench's 20 runs take about 99 of them (Design notes, 6.13). The machine must
 provide ngspice 45 with d_cosim, Icarus Verilog, OpenVAF, Yosys, OpenROAD
 with OpenROAD-flow-scripts under `FLOW_HOME`, the sky130A PDK under
 `PDK_ROOT` and `signoff`. The datasheet tables and plots need matplotlib.
@@ -315,3 +327,4 @@ below for the extracted core and for the schematic without wire loads
 The extracted core is not yet the final one: architecture section 4 (the
 bandgap K) changes its sizes, and that line is not in this revision
 (Design notes, 2.11).
+
