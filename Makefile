@@ -10,7 +10,7 @@ MAGICRC        := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 BUILD          := build
 
-TYPICAL_BENCHES := ac tune noise run headroom ymult csa_loop shaper_loop buffer_loop
+TYPICAL_BENCHES := ac tune noise run headroom ymult csa_loop shaper_loop buffer_loop miller_swing
 
 .PHONY: all rtl model seq-bench seq-flow seq-spice layout picture plots typical crossings seq-leakage test signoff check clean
 

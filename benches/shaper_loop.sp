@@ -1,79 +1,43 @@
-shaper_loop  --  shaper loop gain, Miller amplifier with the FVF inside
+shaper_loop  --  shaper loop gain inside the enabled channel
 
 * ============================================================================
-* shaper_loop.sp  --  shaper loop gain and Miller output swing
+* shaper_loop.sp  --  shaper loop gain inside the enabled channel
 * ============================================================================
+.include $ROOT/benches/controls.spice
+.include $ROOT/benches/loop_channel.spice
 
 * ----------------------------------------------------------------------------
-* Supplies and bench bias
+* Two copies of the receiver, broken at the Miller input
 * ----------------------------------------------------------------------------
-Vdd  vdd 0 {vdd}
-Ven  en  0 {vdd}
-
-.include $ROOT/benches/bias_nominal.spice
-.include $ROOT/spice/shaper.spice
-
-* ----------------------------------------------------------------------------
-* Shaper network
-* ----------------------------------------------------------------------------
-* The multiplier's port 1 sits on the CSA output, a low impedance at VCM.
-Xmult vcm  mult vcm bias_pre ik1 ik4 ib_mult en vdd 0 cmult_core
-Xr1   mult inn  0 sky130_fd_pr__res_high_po w=1 l={r1_length}
-Xcp2  mult psn    sky130_fd_pr__cap_mim_m3_1 w={cp2_side} l={cp2_side}
-Xrp2  psn  0    0 sky130_fd_pr__res_high_po w=1 l={rp2_length}
-Xrf2  out  inn  0 sky130_fd_pr__res_high_po w=1 l={rf2_length}
-Xcf2  out  inn    sky130_fd_pr__cap_mim_m3_1 w={cf2_side} l={cf2_side}
-Cadc  out  0 5p
-
-* Pulls the summing node to move the output for the swing sweep, zero in .ac
-Ipull inn 0 dc 0
-
-* ----------------------------------------------------------------------------
-* Amplifier, buffer and loop break
-* ----------------------------------------------------------------------------
-Xamp  inn vcm miller ib_amp en vdd 0 shaper_amp
-Xfvf  fin out ib_fvf en vdd 0 fvf
-
-* The break keeps DC closed through Lbreak. A dummy FVF with its own 5 pF
-* load gives the Miller output the gate load it has in the channel.
-Lbreak miller fin 1g
-Cbreak fin test 1
-Vtest  test 0 dc 0 ac 1
-Xdum   miller dout ib_servo en vdd 0 fvf
-Cdum   dout 0 5p
+* The loop runs from the Miller amplifier's inverting input through the FVF
+* to the output, and back through Rf2 with Cf2 and through the servo, with
+* the 5 pF on the output. Copy v has the test voltage in series with the
+* input and copy i the test current into it (Middlebrook's double
+* injection). The gate draws so little that copy v alone reads within a
+* degree.
+Irefv 0 irefv 10u
+Irefi 0 irefi 10u
+Xv 0 outv irefv en k0 k1 k2 k3 rst_in pre_in fast_in az_short_in
++  az_sample_in ref_keep_in ref_touch_in conn_in vdd 0 receiver_break vbrk=1
+Xi 0 outi irefi en k0 k1 k2 k3 rst_in pre_in fast_in az_short_in
++  az_sample_in ref_keep_in ref_touch_in conn_in vdd 0 receiver_break ibrk=1
 
 .control
 set num_threads=1
 
-* operating point
-op
-let vout_dc = v(out) - v(vcm)
-print vout_dc v(miller)
-
 * loop gain
-ac dec 50 10 1g
-let loop = -v(miller)/v(fin)
+ac dec 50 1k 2g
+let t_v = -v(xv.xchan.xshaper.sum)/v(xv.xchan.xshaper.gate)
+let t_i = i(v.xi.xchan.xshaper.vbrk)/(1 - i(v.xi.xchan.xshaper.vbrk))
+let loop = (t_v*t_i - 1)/(t_v + t_i + 2)
 let loop_db = db(loop)
 let loop_ph = 180/pi*cph(loop)
-meas ac ugf when loop_db=0
-meas ac phase_ugf find loop_ph when loop_db=0
-let pm_deg = 180 + phase_ugf
+meas ac ugf when loop_db=0 fall=last
+meas ac phase_ugf find loop_ph when loop_db=0 fall=last
+let pm_raw = 180 + phase_ugf
+let pm_deg = pm_raw - 360*floor((pm_raw + 180)/360)
 let ugf_mhz = ugf/1e6
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
-
-* Miller output margin with the output at the top of its swing
-* The gyrator's DC state needs more iterations than the sweep default.
-option itl2=300
-dc Ipull 0 2u 0.05u
-let swing = 0.3
-if v(vdd)[0] < 1.7
-  let swing = 0.2
-end
-let lift = v(out) - v(vcm)
-let headroom = v(vdd) - v(miller)
-meas dc margin_v find headroom when lift=swing
-let miller_margin_mv = 1000*margin_v
-echo "miller_margin_mv = $&miller_margin_mv"
 .endc
 .end
