@@ -472,6 +472,56 @@ entries say so.
    switches (0.42 / 20 um) made the transient fail at slow (time step too
    small) and was dropped.
 
+3.10 Buffer and shaper loops inside the channel
+   The buffer_loop bench drove the FVF from the VCM buffer, which opened the
+   shaper loop around it, and shaper_loop had no servo on the output, so
+   both rows passed. Broken inside the enabled channel (6.14), the FVF's
+   local loop read 35.7 / 33.4 / 26.5 degrees at tt / slow / fast and 24.9
+   degrees at fast with 1.62 V, and the shaper loop 48.6 degrees at fast and
+   44.6 at fast with 1.62 V. The shaper loop crossed unity at 37 to 45 MHz
+   and still had gain at the FVF's own crossover (56 to 130 MHz), so the two
+   loops interacted, and the FVF alone had only 55 to 59 degrees.
+
+   The Miller capacitor Xcc is now 40 um a side (3.3 pF, from 1.35 pF), so
+   the shaper loop crosses at 13 to 17 MHz, and the FVF's local loop has
+   Rz = 16 um (5.3 kOhm) with Cx = 35 um a side (2.5 pF), which puts its
+   zero ahead of the output pole and its crossover at 28 to 86 MHz. The
+   lower gain-bandwidth took the centre down by 3.7 % at slow, 4.5 % at tt
+   and 6 % at fast, because the loop gain near the upper -3 dB point fell
+   from about 16 to about 6 at tt. R1 and Rf2 were shortened together by
+   4.5 % (18.0 and 180 kOhm), which keeps their ratio, and the centre over
+   20 samples reads 189.7 to 206.7, 164.2 to 181.0 and 207.7 to
+   223.3 kHz, against 190.4 to 207.2, 163.4 to 179.9 and 211.9 to 227.6
+   before. The peak gain at fast fell from 0.627 to 0.623 V/pC, the burst
+   gain at slow from 0.387 to 0.381 V/pC (run bench, nominal draw), and the
+   centre at slow transistors and 125 C by about 1 kHz. The loops read
+   71.5 / 70.4 / 62.8 degrees for the buffer and 97.7 / 110.8 / 85.2
+   degrees for the shaper, and 60.5 and 84.0 at fast with 1.62 V
+   (``signoff sim``, schematic blocks with the extracted core).
+
+   Attempts that were not kept, all run with ``signoff sim`` at the three
+   corners: Xcc at 40 um alone gave the buffer 47.0 / 40.2 / 42.6 degrees.
+   The new Rz and Cx alone gave it 55.3 / 59.9 / 42.7 and left the shaper
+   at 44.6 at fast, because the slower FVF adds lag inside the shaper loop.
+   A 2 or 4 pF MIM from the summing node to vss, which lowers the shaper
+   loop's feedback factor above the band and keeps its gain in the band,
+   gave the buffer only 43.7 / 45.9 / 33.2 degrees with 4 pF. A 200 kOhm
+   resistor in series with the servo's sense gates, which takes their
+   capacitance off the output above a few MHz, moved the FVF's margin by
+   under 2 degrees and the shaper's by under 1, and was left out.
+
+3.11 Miller output floating while down
+   With the larger Xcc of 3.10 the run bench at fast took 930 CPU s in
+   place of 340 s. While the channel is down the Miller output is held by
+   nothing (the second stage's source and sink are both off), and it sits
+   near vdd on leakage. From one clock edge of the disabled time on, the
+   time step fell to about 14 ps for the whole half period, and that 0.13 us
+   cost 650 CPU s (processed deck rerun by hand with signoff's start-up
+   file). Raising the truncation tolerance to 7 did not help. A small PMOS
+   switch now holds the Miller output, and with it the FVF's gate, at vdd
+   while down, where the node already sat, and the same stretch of the run
+   takes 18 CPU s.
+
 4. Bias and references
 ----------------------
 
@@ -810,6 +860,24 @@ entries say so.
    150 CPU minutes aimed at, with little room, and on a two-core machine
    it would take about 75 minutes. The run bench's samples are the first
    place to save, with a servo whose slow mode settles sooner (3.9).
+
+6.14 Loop breaks inside the channel
+   buffer_loop and shaper_loop break their loops in two copies of the
+   enabled receiver. The FVF's loop has no pin, so a test source holds the
+   gate node x of the shunt device in both copies and the output in the
+   second, and the loop gain is the difference of the two source currents
+   over the second. Holding the summing node the same way read the shaper
+   loop at 42.4 degrees at tt, because Cf2 carries the test signal straight
+   to the output without the Miller amplifier. The shaper loop is therefore
+   broken at the Miller amplifier's inverting input with a voltage and a
+   current injection (Middlebrook). That input is inside the shaper parent,
+   so benches/loop_channel.spice repeats the receiver, channel and shaper
+   parents with the break, and tests/test_loop_channel.py fails when they
+   no longer match the product files. The test sources reach their nodes
+   through 1 F, so each copy finds its own operating point. With the loops
+   held at their DC levels through 1 GH instead, the operating point
+   failed at tt and the transient start-up left the output at 1.26 V.
+   Each bench takes about 11 CPU s a run.
 
 7. Crossed corners
 ------------------

@@ -62,7 +62,7 @@ and fast corners).
      - An lvt follower in the FVF needs the Miller output above vdd.
      - serious
      - Native nfet_03v3_nvt follower; Miller output 0.2 V below vdd.
-     - shaper_loop.miller_margin_mv (row miller_swing)
+     - miller_swing.miller_margin_mv (row miller_swing)
      - Met: 684 mV (tt, VCM + 0.3 V) and 589 mV (slow, VCM + 0.2 V).
    * - DR-6
      - Gm4 drives gm4 (Vos3 + Vos4) into port 2, about 0.4 uA sigma, moving
@@ -589,3 +589,28 @@ of their rows, unless a hand run is named.
      - The bench finishes in 3.5 to 5 CPU minutes a corner. At tt it reads
        26.9 / 4.42 / 3.66 mV (the first wake-up missed); at slow and fast
        its drift check voids the run. Pending (design notes 1.18).
+
+7. Findings after the sign-off
+------------------------------
+
+The cases below were found on the signed-off channel by runs that its rows
+did not make.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 24 16 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - SO-1
+     - Buffer and shaper loops broken inside the channel: 24.9 and 44.6
+       degrees at fast, 1.62 V.
+     - serious
+     - 3.3 pF Miller capacitor, FVF zero 5.3 kOhm with 2.5 pF, R1 and Rf2
+       recentred.
+     - buffer and shaper margin rows
+     - Met, 60.5 and 84.0 degrees worst.

@@ -39,8 +39,8 @@ XMf2   out x   vss vss sky130_fd_pr__nfet_01v8 w=10   l=0.5  as=2.9   ad=2.9   p
 * ----------------------------------------------------------------------------
 * Local loop compensation
 * ----------------------------------------------------------------------------
-Xrz   x   xz  vss sky130_fd_pr__res_high_po w=1 l=30     $ zero below the output pole, sets the loop crossover
-Xcx   xz  vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18  $ local dominant pole
+Xrz   x   xz  vss sky130_fd_pr__res_high_po w=1 l=16     $ 5.3 kOhm, zero near 12 MHz ahead of the output pole
+Xcx   xz  vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ 2.5 pF, local crossover at twice the shaper loop's or more
 Cwx   x   vss 20f  $ estimated wire load
 Cwy   y   vss 20f  $ estimated wire load
 

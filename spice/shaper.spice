@@ -6,8 +6,8 @@
 * Shaper passives
 * ----------------------------------------------------------------------------
 * Global, so the loop benches load the amplifiers with the same values.
-.param r1_length  = 56.6  $ 18.8 kOhm, centres f0 between the slow and fast corners
-.param rf2_length = 581   $ 189 kOhm, splits the gain window between the slow 200 kHz and fast peak rows
+.param r1_length  = 54.0  $ 18.0 kOhm, centres f0 between the slow and fast corners
+.param rf2_length = 555   $ 180 kOhm, splits the gain window between the slow 200 kHz and fast peak rows
 .param cf2_side   = 42.8  $ 3.69 pF, tau2 = 0.69 us; raises f0 at slow, where the extracted Ceq put it under 160 kHz
 .param cp2_side   = 31.6  $ 2 pF port-2 shunt, see below
 .param rp2_length = 27    $ 9 kOhm in series with it

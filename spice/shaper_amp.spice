@@ -12,6 +12,10 @@ XMninv enb en  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps
 XMnoff ib  enb vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58  $ clamps mirror gate when off
 XMpoff o1  en  vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58  $ holds second stage off
 
+* Nothing else holds the output while down, and left floating near vdd on
+* leakage it stalled the transient's time step for whole clock half-periods.
+XMpout out en  vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58  $ holds the output and the FVF gate at vdd
+
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
@@ -36,7 +40,7 @@ XMn2   out ib  vss vss  sky130_fd_pr__nfet_01v8 w=90  l=1    as=26.1  ad=26.1  p
 * Miller compensation
 * ----------------------------------------------------------------------------
 Xrc    out cz  vss sky130_fd_pr__res_high_po w=1 l=6                                         $ zero nulling
-Xcc    cz  o1  sky130_fd_pr__cap_mim_m3_1 w=25 l=25                                         $ sets GBW with gm of the pair
+Xcc    cz  o1  sky130_fd_pr__cap_mim_m3_1 w=40 l=40                                         $ 3.3 pF, shaper loop crosses at 13 to 17 MHz
 Cwo1   o1  vss 20f                                                                               $ estimated wire load
 Cwout  out vss 30f                                                                               $ estimated wire load
 

@@ -269,14 +269,14 @@ with OpenROAD-flow-scripts under `FLOW_HOME`, the sky130A PDK under
 | spice/ | one hand-written subcircuit a block: csa, cmult_core, shaper_amp, fvf, servo, bias, ctrl_drv, and the parents shaper and channel |
 | rtl/wake_sequencer.sv | the wake-up sequencer |
 | model/channel.va | the Verilog-A channel model |
-| benches/ | ngspice decks: powerup, ac, tune, noise, run, disabled, headroom, ymult, csa_loop, shaper_loop, port_loop, buffer_loop, servo_offset, servo_loop, the transducer model, the crossed corners for `make crossings`, and the script that judges the headroom run |
+| benches/ | ngspice decks: powerup, ac, tune, noise, run, disabled, headroom, ymult, csa_loop, shaper_loop, buffer_loop, miller_swing, port_loop, servo_offset, servo_loop, the transducer model, the enabled channel's controls, the channel parents with the shaper loop's test break, the crossed corners for `make crossings`, and the script that judges the headroom run |
 | benches/model/ | the block decks and the model deck of the model bench |
 | benches/seq/ | the sequencer's testbench, its reference model and its power-up test |
 | flow/ | the sequencer's stock-flow configuration, constraints and timing script, the script that writes the routed sequencer as kit-cell SPICE, and its synthesis and leakage at 125 C for `make seq-leakage` |
 | python/twoport.py | two-port Y extraction of the multiplier from .ac data |
 | python/model_bench.py, python/model_params.py | the model bench and its parameter extraction |
 | python/flow_figures.py | violations and worst slack from the flow's reports |
-| tests/ | pytest tests of the two-port extraction, the model's parameter extraction, the flow's figures, the datasheet tables and the headroom device search, their inputs, and planted faults |
+| tests/ | pytest tests of the two-port extraction, the model's parameter extraction, the flow's figures, the datasheet tables, the headroom device search and the loop benches' channel copy, their inputs, and planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the datasheet with its plots and the script that draws them, design notes and the design review table |
 
