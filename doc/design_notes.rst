@@ -363,6 +363,42 @@ entries say so.
    nodes then sit at vdd while down, and the same 3 ms took 7.5 s with 1 us
    steps against 194 s.
 
+2.15 Quality at slow transistors, 125 C and 1.62 V
+   The ymult bench gave a least quality of 9.93 against 10 at slow
+   transistors, high R and C, 1.62 V and 125 C, at 1 MHz, the top of the
+   band. The sign-off corners do not reach that crossing. There the
+   weak-inversion gm of Gm2 and Gm3 is least and C1 largest, so the node-A
+   tank sits at 2.1 to 3.1 MHz, and its damping conductance G_A is the main
+   loss at 1 MHz. Below the tank the quality goes about as
+   gm2 gm3 / (G_A C1 f), and the tank's own Q as
+   sqrt(gm2 gm3 C_A / C1) / G_A, which must stay under 5 at slow
+   transistors with low R and C (4.81 there).
+
+   Fix: the Gm3 tail and its replica from 10.5 to 12 um (1.74 uA, gm3 up
+   14 %), the Gm4 tail and its replica by 17.5 % (141 and 70.5 um), which
+   raises gm4 by the same 14 % and keeps K within 0.2 %, and the damping
+   tail from 0.9 to 0.98 um, which raises G_A by about 9 % and holds the
+   tank Q. The core takes 4.4 uA more. On the extracted core (ymult,
+   ``signoff sim`` without mismatch) the quality reads 27.5 / 43.1 / 15.9 at
+   tt / slow / fast and 11.06 at slow and 125 C, the tank Q 3.12 / 3.93 /
+   2.60 and 4.79 at slow transistors with low R and C, and at fast
+   transistors with high R and C the quality rises from 7.50 to 8.38
+   (still under 10, crossed_corners). The ac bench over 20 samples reads
+   193.7 to 204.1, 167.3 to 177.9 and 210.5 to 221.5 kHz, 137.2 to
+   143.7 kHz at slow and 125 C and 258.9 to 275.9 kHz at fast and -40 C,
+   and a fast peak gain of 0.622 V/pC. ``signoff run
+   signoff/cmult_core.toml`` passes DRC, LVS and its row on the redrawn
+   core (54,151 um², 3,534 fF of wiring).
+
+   Attempts that were not kept, on the extracted core: the damping tail
+   alone at 0.8 and 0.7 um gave 11.05 and 12.55 at slow and 125 C, but the
+   tank Q at slow transistors with low R and C rose to 5.12 at 0.8 um. Gm3
+   up 14 % with the Gm4 tail up 20 % raised K by 1.7 % and the fast peak
+   gain to 0.626 V/pC, and Gm3 up 10 % with the Gm4 tail up 14 % raised K
+   by 1.5 % (0.626 V/pC). Gm2 up 14 % with the Gm1 tail up 20 % gave 10.55
+   at slow and 125 C, a tank Q of 5.03 at slow transistors with low R and C
+   and K 2.3 % higher.
+
 3. Shaper amplifier, buffer and servo
 -------------------------------------
 

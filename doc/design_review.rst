@@ -614,3 +614,10 @@ did not make.
        recentred.
      - buffer and shaper margin rows
      - Met, 60.5 and 84.0 degrees worst.
+   * - SO-2
+     - Multiplier quality 9.93 at 1 MHz at slow transistors, 125 C,
+       1.62 V.
+     - minor
+     - gm3 and gm4 up 14 % together, G_A up 9 %.
+     - multiplier_q_slow_hot
+     - Met, 11.06; K within 0.2 %.

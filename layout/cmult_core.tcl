@@ -24,7 +24,7 @@ set devices {
     MVD     nlvt    0.5    4     1   1      vcn    vcn    tv
     MVR     nlvt    4      1     1   1      vdd    vcm    tv
     MVT     nfet    4      1     1   1      tv     ib     vss
-    MRT3    nfet    10.5   8     1   1      tr3    ib     vss
+    MRT3    nfet    12     8     1   1      tr3    ib     vss
     MRA3    nlvt    10     2     1   1      xr3    vcm    tr3
     MRB3    nlvt    10     2     1   1      xr3    vcm    tr3
     MRN3A   nlvt    4      1     1   1      pb     vcn    xr3
@@ -34,7 +34,7 @@ set devices {
     MRP3A   plvt    8      20    1   1      cr3    pb     vdd
     MRP3B   plvt    8      20    1   1      cr3    pb     vdd
     MK4     nfet    80     4     5   1      ik4    ik4    vss
-    MRT4    nfet    60     4     4   1      tr4    ik4    vss
+    MRT4    nfet    70.5   4     4   1      tr4    ik4    vss
     MRA4    nlvt    16     1.6   2   1      pk4    vcm    tr4
     MRB4    nlvt    16     1.6   2   1      pk4    vcm    tr4
     MRP4    plvt    16     9     2   1      pk4    pk4    vdd
@@ -86,18 +86,18 @@ set devices {
     MP2H    plvt    3      3     1   1      na     pb2    vdd
     MP2I    plvt    3      3     1   1      na     pb2    vdd
     MP2J    plvt    3      3     1   1      na     pb2    vdd
-    MT3     nfet    10.5   8     1   1      t3     ib     vss
+    MT3     nfet    12     8     1   1      t3     ib     vss
     M3A     nlvt    10     2     1   2      x3a    na     t3
     MM3     nlvt    4      1     1   1      vdd    vcn    x3a
     M3B     nlvt    10     2     1   2      x3     vcm    t3
     MN3     nlvt    4      1     1   1      nb     vcn    x3
     MC3     plvt    6      1     1   1      nb     pc     c3
     MP3     plvt    8      20    1   1      c3     pb     vdd
-    MTA     nfet    0.9    2     1   1      ta     ib     vss
+    MTA     nfet    0.98   2     1   1      ta     ib     vss
     MAA     nlvt    2      2     1   1      na     na     ta
     MAB     nlvt    2      2     1   1      vdd    vcm    ta
     MPA     plvt    0.6    4     1   1      na     pb2    vdd
-    MT4     nfet    120    4     4   2      t4     ik4    vss
+    MT4     nfet    141    4     4   2      t4     ik4    vss
     M4A     nlvt    16     1.6   1   2      x4a    na     t4
     M4B     nlvt    16     1.6   1   2      x4b    vcm    t4
     MN4A    nlvt    10     0.5   1   1      p1     vcn    x4a

@@ -28,7 +28,7 @@ XMVT   tv    ib    vss   vss  sky130_fd_pr__nfet_01v8      w=4      l=1     as=1
 * ----------------------------------------------------------------------------
 * The drains of each replica pair are joined, so that the pair mismatch
 * cannot move the load current of Gm3 or Gm4 and reach the ports.
-XMRT3  tr3   ib    vss   vss  sky130_fd_pr__nfet_01v8      w=10.5   l=8     as=3.045   ad=3.045   ps=21.58   pd=21.58   $ copy of MT3
+XMRT3  tr3   ib    vss   vss  sky130_fd_pr__nfet_01v8      w=12     l=8     as=3.48    ad=3.48    ps=24.58   pd=24.58   $ copy of MT3
 XMRA3  xr3   vcm   tr3   vss  sky130_fd_pr__nfet_01v8_lvt  w=10     l=2     as=2.9     ad=2.9     ps=20.58   pd=20.58   $ copy of M3A
 XMRB3  xr3   vcm   tr3   vss  sky130_fd_pr__nfet_01v8_lvt  w=10     l=2     as=2.9     ad=2.9     ps=20.58   pd=20.58   $ copy of M3B
 XMRN3A pb    vcn   xr3   vss  sky130_fd_pr__nfet_01v8_lvt  w=4      l=1     as=1.16    ad=1.16    ps=8.58    pd=8.58    $ copy of MN3
@@ -42,7 +42,7 @@ XMRP3B cr3   pb    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=8      l=20    as=2
 * Gm4 load replica
 * ----------------------------------------------------------------------------
 XMK4   ik4   ik4   vss   vss  sky130_fd_pr__nfet_01v8      w=80     l=4     as=23.2    ad=23.2    ps=160.6   pd=160.6   $ diode, long for a stiff tail
-XMRT4  tr4   ik4   vss   vss  sky130_fd_pr__nfet_01v8      w=60     l=4     as=17.4    ad=17.4    ps=120.6   pd=120.6   $ half of MT4, one load current
+XMRT4  tr4   ik4   vss   vss  sky130_fd_pr__nfet_01v8      w=70.5   l=4     as=20.445  ad=20.445  ps=141.58  pd=141.58  $ half of MT4, one load current
 XMRA4  pk4   vcm   tr4   vss  sky130_fd_pr__nfet_01v8_lvt  w=16     l=1.6   as=4.64    ad=4.64    ps=32.58   pd=32.58   $ copy of M4A
 XMRB4  pk4   vcm   tr4   vss  sky130_fd_pr__nfet_01v8_lvt  w=16     l=1.6   as=4.64    ad=4.64    ps=32.58   pd=32.58   $ copy of M4B
 XMRP4  pk4   pk4   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=16     l=9     as=4.64    ad=4.64    ps=32.58   pd=32.58   $ copy of MP4A, sets pk4
@@ -118,8 +118,8 @@ XMP2J  na    pb2   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=3      l=3     as=0
 * ----------------------------------------------------------------------------
 * Gm3, node A to node B
 * ----------------------------------------------------------------------------
-XMT3   t3    ib    vss   vss  sky130_fd_pr__nfet_01v8      w=10.5   l=8     as=3.045   ad=3.045   ps=21.58   pd=21.58   $ tail 1.4 uA, long for low gm/I
-XM3A   x3a   na    t3    vss  sky130_fd_pr__nfet_01v8_lvt  w=10     l=2     as=2.9     ad=2.9     ps=20.58   pd=20.58   $ gm3 17 uS, 0.7 uA, weak inversion
+XMT3   t3    ib    vss   vss  sky130_fd_pr__nfet_01v8      w=12     l=8     as=3.48    ad=3.48    ps=24.58   pd=24.58   $ tail 1.74 uA, long for low gm/I
+XM3A   x3a   na    t3    vss  sky130_fd_pr__nfet_01v8_lvt  w=10     l=2     as=2.9     ad=2.9     ps=20.58   pd=20.58   $ gm3 21 uS, 0.87 uA, weak inversion
 XMM3   vdd   vcn   x3a   vss  sky130_fd_pr__nfet_01v8_lvt  w=4      l=1     as=1.16    ad=1.16    ps=8.58    pd=8.58    $ dummy cascode, balances the pair
 XM3B   x3    vcm   t3    vss  sky130_fd_pr__nfet_01v8_lvt  w=10     l=2     as=2.9     ad=2.9     ps=20.58   pd=20.58   $ matched to M3A
 XMN3   nb    vcn   x3    vss  sky130_fd_pr__nfet_01v8_lvt  w=4      l=1     as=1.16    ad=1.16    ps=8.58    pd=8.58    $ cascode, G_B under 0.2 uS
@@ -129,16 +129,16 @@ XMP3   c3    pb    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=8      l=20    as=2
 * ----------------------------------------------------------------------------
 * Node A damping
 * ----------------------------------------------------------------------------
-XMTA   ta    ib    vss   vss  sky130_fd_pr__nfet_01v8      w=0.9    l=2     as=0.261   ad=0.261   ps=2.38    pd=2.38    $ tail, 0.25 uA
-XMAA   na    na    ta    vss  sky130_fd_pr__nfet_01v8_lvt  w=2      l=2     as=0.58    ad=0.58    ps=4.58    pd=4.58    $ G_A 3 uS, tracks gm2 and gm3
+XMTA   ta    ib    vss   vss  sky130_fd_pr__nfet_01v8      w=0.98   l=2     as=0.2842  ad=0.2842  ps=2.54    pd=2.54    $ tail, 0.29 uA, raised with gm3 to hold the tank Q
+XMAA   na    na    ta    vss  sky130_fd_pr__nfet_01v8_lvt  w=2      l=2     as=0.58    ad=0.58    ps=4.58    pd=4.58    $ G_A 3.1 uS, tracks gm2 and gm3
 XMAB   vdd   vcm   ta    vss  sky130_fd_pr__nfet_01v8_lvt  w=2      l=2     as=0.58    ad=0.58    ps=4.58    pd=4.58    $ matched to MAA
 XMPA   na    pb2   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.6    l=4     as=0.174   ad=0.174   ps=1.78    pd=1.78    $ load, about 0.3 uA
 
 * ----------------------------------------------------------------------------
 * Gm4, node A to ports
 * ----------------------------------------------------------------------------
-XMT4   t4    ik4   vss   vss  sky130_fd_pr__nfet_01v8      w=120    l=4     as=34.8    ad=34.8    ps=240.6   pd=240.6   $ tail, 1.5 x ik4
-XM4A   x4a   na    t4    vss  sky130_fd_pr__nfet_01v8_lvt  w=16     l=1.6   as=4.64    ad=4.64    ps=32.58   pd=32.58   $ gm4 140 uS, 7.5 uA, moderate inversion
+XMT4   t4    ik4   vss   vss  sky130_fd_pr__nfet_01v8      w=141    l=4     as=40.89   ad=40.89   ps=282.58  pd=282.58  $ tail, 1.76 x ik4, raised with gm3 so K stays
+XM4A   x4a   na    t4    vss  sky130_fd_pr__nfet_01v8_lvt  w=16     l=1.6   as=4.64    ad=4.64    ps=32.58   pd=32.58   $ gm4 158 uS, 8.7 uA, moderate inversion
 XM4B   x4b   vcm   t4    vss  sky130_fd_pr__nfet_01v8_lvt  w=16     l=1.6   as=4.64    ad=4.64    ps=32.58   pd=32.58   $ matched to M4A
 XMN4A  p1    vcn   x4a   vss  sky130_fd_pr__nfet_01v8_lvt  w=10     l=0.5   as=2.9     ad=2.9     ps=20.58   pd=20.58   $ cascode, isolates p1 from p2
 XMN4B  p2    vcn   x4b   vss  sky130_fd_pr__nfet_01v8_lvt  w=10     l=0.5   as=2.9     ad=2.9     ps=20.58   pd=20.58   $ cascode, isolates p1 from p2

@@ -298,31 +298,32 @@ keep coupling down. The picture is drawn by `make picture` from the built GDS.
 Every bench of `signoff/channel.toml` simulates the extracted core, with
 capacitance only, in place of the schematic; the core's schematic carries no
 estimated wire loads any more. `signoff/cmult_core.toml` signs off the drawn
-block alone, and its `signoff run` of revision 9ce3210 gave the following
-results.
+block alone, and its `signoff run` of this revision's sizes gave the
+following results.
 
 | check | result |
 |---|---|
 | DRC, KLayout deck and Magic rules | no violation |
 | LVS, Magic and Netgen | 97 devices and 10 ports match |
-| extraction | 3,499 fF of wiring capacitance |
-| area | 53,039 um² |
-| multiplier_q (≥ 10), ymult on the extracted core | 25.2 / 38.2 / 14.6 (tt / slow / fast) |
+| extraction | 3,534 fF of wiring capacitance |
+| area | 54,151 um² |
+| multiplier_q (≥ 10), ymult on the extracted core | 27.5 / 43.1 / 15.9 (tt / slow / fast) |
 | planted fault `tests/faults/layout_gate_via.patch` (gate drops without their via to metal 3) | caught by LVS |
 
 The multiplier's figures from the ymult bench, without mismatch, are given
 below for the extracted core and for the schematic without wire loads
 (`signoff sim signoff/channel.toml ymult --corner C --samples 0`, with
-`--schematic` for the second).
+`--schematic` for the second). The last column is slow transistors with
+high R and C at 1.62 V and 125 C, the row multiplier_q_slow_hot.
 
-| figure | tt | slow | fast |
-|---|---|---|---|
-| multiplier_q, extracted | 25.2 | 38.2 | 14.6 |
-| multiplier_q, schematic | 20.0 | 27.6 | 13.0 |
-| Ceq, extracted | 43.1 pF | 43.6 pF | 46.7 pF |
-| Ceq, schematic | 41.4 pF | 42.5 pF | 43.9 pF |
-| node-A tank Q, extracted (≤ 5) | 3.15 | 3.91 | 2.63 |
-| node-A tank Q, schematic | 4.09 | 5.87 | 2.95 |
+| figure | tt | slow | fast | slow, 125 C |
+|---|---|---|---|---|
+| multiplier_q, extracted | 27.5 | 43.1 | 15.9 | 11.06 |
+| multiplier_q, schematic | 21.8 | 31.0 | 14.1 | |
+| Ceq, extracted | 43.2 pF | 43.9 pF | 46.5 pF | 53.8 pF |
+| Ceq, schematic | 41.4 pF | 42.7 pF | 43.8 pF | |
+| node-A tank Q, extracted (≤ 5) | 3.12 | 3.93 | 2.60 | 2.53 |
+| node-A tank Q, schematic | 4.16 | 6.16 | 3.00 | |
 
 The extracted core is not yet the final one: architecture section 4 (the
 bandgap K) changes its sizes, and that line is not in this revision
