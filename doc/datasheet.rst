@@ -97,7 +97,7 @@ that sees en high. The timing is given below.
      - at least 200 us
    * - en to ready
      - 76 cycles, 19.35 us at every corner (run bench, sign-off run of
-       revision 9ce3210)
+       revision 07d146c)
    * - en low to every control in its down state
      - asynchronous
 
@@ -155,10 +155,17 @@ The channel is specified over the conditions below.
    * - Clock
      - 4 MHz
    * - Output load
-     - 5 pF
+     - 5 pF, connected at all times
    * - Transducer
      - Butterworth-Van Dyke model, C0 = 200 pF, series resonance 200 kHz,
        Qm = 20
+
+The output's 5 pF is part of the buffer's compensation and must stay
+connected. With out unloaded, as behind an ADC whose sampling switch has
+opened, the FVF's local loop keeps only 23 degrees at slow transistors,
+-40 C and 1.98 V, against 66 degrees with the load (buffer_loop with the
+load removed, run by hand on revision 07d146c). The revision before the
+loop fix of design notes 3.10 oscillated there.
 
 The sign-off corners are listed below. Each corner uses the PDK's models of
 the named process with the resistors and capacitors at the named end.
@@ -204,11 +211,10 @@ model rows read the Verilog-A channel model, and the sequencer rows read its
 RTL and its routed layout.
 
 The table and the plots of this datasheet were generated from the
-``signoff run signoff/channel.toml`` of revision 9ce3210, run by ``make
+``signoff run signoff/channel.toml`` of revision 07d146c, run by ``make
 check`` in ``.ci/run`` on a clean clone. ``make plots`` regenerates them from
-a finished run. The power-up rows are not measured there, because the
-power-up bench reached its 35-minute limit at tt and slow. At fast the same
-run's log gives 1.88, 2.68 and 3.11 mV for the three wake-ups.
+a finished run. The power-up, wake_mismatch and inp_step_mismatch rows are
+not measured there, because some of their runs are void (section 4.1).
 
 .. include:: generated/results_table.rst
 
@@ -216,9 +222,11 @@ run's log gives 1.88, 2.68 and 3.11 mV for the three wake-ups.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The rows below stand on the pending list with their reasons. Figures are
-from the sign-off run of revision 9ce3210 on the extracted core. The
-pending list also holds the crossings (section 6) and the bandgap K line of
-the architecture, which is not in this revision (Design notes, 2.11).
+from the sign-off run of revision 07d146c on the extracted core. A run whose
+output still moves at the end of its window is void, and the sign-off gives
+its row no value. The pending list also holds the crossings (section 6) and
+the bandgap K line of the architecture, which is not in this revision
+(Design notes, 2.11).
 
 .. list-table::
    :header-rows: 1
@@ -228,28 +236,43 @@ the architecture, which is not in this revision (Design notes, 2.11).
      - Status
      - Reason
    * - wake_mismatch
-     - unmet
-     - 5.8 mV at tt and 6.8 mV at slow against 5 mV in the worst of five
-       mismatch samples. The servo's fast and slow input stages have
-       independent offsets, and the hand-over at the end of fast mode leaves
-       their difference on the output (Design notes, 1.15).
-   * - powerup_first, powerup_reenable, powerup_long_enable
-     - no value at tt and slow
-     - Met at fast (1.88, 2.68 and 3.11 mV). At tt and slow the power-up
-       bench on the extracted core had not finished in the sign-off's time
-       (Design notes, 6.9). On the schematic core slow read 33.4 mV after the
-       first enable (Design notes, 1.16).
+     - fails at slow
+     - At slow four of the five mismatch samples still move at the end of
+       the window (0.55 to 0.99 mV against 0.5 mV) and read 3.15 to
+       5.44 mV, two of them above the 5 mV limit, and the valid sample reads
+       2.03 mV. At tt the five samples read 1.87 to 3.11 mV. At fast three
+       read 1.43 to 1.80 mV and two are void (2.25 and 2.52 mV). The CSA's
+       auto-zero transient winds the servo up through R1, and fast mode ends
+       before the release (Design notes, 3.9).
+   * - inp_step_mismatch
+     - no value
+     - Void with wake_mismatch. Every run reads 0.09 to 0.65 mV against
+       1 mV.
+   * - powerup_first
+     - fails at tt and slow
+     - 23.9 mV at tt and 124.1 mV at slow against 5 mV. At fast the run is
+       void, because the output still moves by 0.33 mV against 0.2 mV at
+       the end of the long enable, and reads 3.62 mV. The connection steps
+       the transducer after supply-up (Design notes, 1.18).
+   * - powerup_reenable
+     - fails at slow
+     - 27.6 mV at slow against 5 mV, and 4.05 mV at tt. Void at fast
+       (3.89 mV), for the reason of powerup_first.
+   * - powerup_long_enable
+     - fails at slow
+     - 56.7 mV at slow against 5 mV, and 4.54 mV at tt. Void at fast
+       (4.01 mV), for the reason of powerup_first.
    * - headroom
      - unmet
-     - -6.7 mV against 100 mV at slow. The FVF current source sits at the
-       edge of saturation, and widening it costs the buffer loop its margin.
+     - 77.1 mV against 100 mV at slow, set by the shaper amplifier's tail;
+       the multiplier's Gm1 pair has 78.3 mV (Design notes, 3.8).
    * - centre_frequency_slow_hot
      - unmet
-     - 138.9 to 145.4 kHz against 160 to 240 kHz. f0 follows R C, and K
+     - 137.2 to 143.7 kHz against 160 to 240 kHz. f0 follows R C, and K
        follows the bench current.
    * - centre_frequency_fast_cold
      - unmet
-     - 261.0 to 280.3 kHz against 160 to 240 kHz, for the same reason.
+     - 258.9 to 275.9 kHz against 160 to 240 kHz, for the same reason.
 
 4.2 Frequency response
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -258,7 +281,7 @@ the architecture, which is not in this revision (Design notes, 2.11).
    :width: 100%
 
    Charge gain at code 8 at tt, slow and fast, nominal draw, from the ac
-   bench (sign-off run of revision 9ce3210, schematic blocks with the
+   bench (sign-off run of revision 07d146c, schematic blocks with the
    extracted multiplier core). The notch at 200 kHz is the transducer's
    motional branch.
 
@@ -269,7 +292,7 @@ the architecture, which is not in this revision (Design notes, 2.11).
    :width: 100%
 
    en, ready and the output against its final baseline at tt, nominal draw,
-   from the run bench (sign-off run of revision 9ce3210, schematic blocks
+   from the run bench (sign-off run of revision 07d146c, schematic blocks
    with the extracted multiplier core). The output is clipped at 25 mV. The
    band is the 5 mV of the wake_baseline row.
 
@@ -292,7 +315,7 @@ gain-bandwidth and the port-2 shunt, the slow servo, and the buffer's gain
 and output limits. At each corner the model bench simulates the blocks on
 their own, fits the model's parameters to those runs, and compares the
 model's centre with that of the whole channel on transistors from the same
-command. The model's figures from the sign-off run of revision 9ce3210 are
+command. The model's figures from the sign-off run of revision 07d146c are
 given below.
 
 .. list-table::
@@ -304,27 +327,33 @@ given below.
      - slow
      - fast
    * - Centre on transistors (kHz)
-     - 201.1
-     - 173.1
-     - 222.6
+     - 199.4
+     - 173.2
+     - 216.8
    * - Centre on the model (kHz)
-     - 198.8
-     - 171.4
-     - 219.4
+     - 196.8
+     - 170.9
+     - 213.3
    * - model_centre_frequency, error (at most 5 %)
-     - 1.15
-     - 0.98
-     - 1.46
+     - 1.30
+     - 1.30
+     - 1.61
    * - Peak gain, model against transistors (V/pC)
-     - 0.517 / 0.503
-     - 0.441 / 0.422
-     - 0.637 / 0.621
+     - 0.521 / 0.506
+     - 0.446 / 0.426
+     - 0.639 / 0.622
    * - thd at 0.6 Vpp, model (at most -40 dBc, stretch)
-     - -50.4
+     - -50.3
      - -48.2
-     - -54.9
+     - -54.8
 
-The model's peak gain lies 2.6 to 4.6 % above the transistors'. The model
+The THD row is the model's figure only. On transistors the channel misses
+-40 dBc at 0.6 Vpp at slow: a transient of the enabled channel with a
+200 kHz charge sine that gives 0.600 Vpp read -35.0 dBc (1.77 %, mostly
+second harmonic, over the last period of 160 us), run by hand on revision
+07d146c and not part of the sign-off.
+
+The model's peak gain lies 2.6 to 4.7 % above the transistors'. The model
 leaves out the isolation switch in series with the transducer and the
 capacitance of the CSA's input pair, and it lumps the multiplier's
 compression into Gm1, so the THD figure leaves out Gm3 and Gm4 (Design
@@ -396,7 +425,7 @@ transistors and passives with the other end of the temperature range, or with
 the lowest supply, move it furthest from the sign-off corners. Six rows of
 the sign-off hold the centre and the peak gain there (ac bench, 20 mismatch
 samples for the centre). Their figures from the sign-off run of revision
-9ce3210 are given below.
+07d146c are given below.
 
 .. list-table::
    :header-rows: 1
@@ -407,15 +436,15 @@ samples for the centre). Their figures from the sign-off run of revision
      - Peak gain (V/pC)
      - Status
    * - slow transistors, high R and C, 125 C
-     - 138.9 to 145.4
-     - 0.470
+     - 137.2 to 143.7
+     - 0.472
      - centre unmet
    * - fast transistors, low R and C, -40 C
-     - 261.0 to 280.3
-     - 0.575
+     - 258.9 to 275.9
+     - 0.580
      - centre unmet
    * - fast transistors, low R and C, 1.62 V
-     - 219.0 to 229.8
+     - 212.1 to 222.5
      - 0.603
      - met
 
@@ -469,7 +498,7 @@ below (tune bench, nominal draw).
    :width: 100%
 
    Centre frequency against K code at tt from the tune bench (sign-off run
-   of revision 9ce3210, schematic blocks with the extracted multiplier
+   of revision 07d146c, schematic blocks with the extracted multiplier
    core), with the 140, 200 and 280 kHz lines of the tuning rows.
 
 8. Noise and power
@@ -479,7 +508,7 @@ The noise figure is the integrated output noise from 50 kHz to 1 MHz divided
 by the peak gain, from ``.noise`` at the enabled operating point with the
 transducer attached. The sequencer's outputs are static there, so the figure
 is an estimate that leaves out any noise of the clocked parts. The noise and
-power figures of the sign-off run of revision 9ce3210 are given below.
+power figures of the sign-off run of revision 07d146c are given below.
 
 .. list-table::
    :header-rows: 1
@@ -492,22 +521,33 @@ power figures of the sign-off run of revision 9ce3210 are given below.
      - fast
    * - Input-referred noise (fC rms)
      - 5
-     - 2.79
-     - 2.49
-     - 3.28
+     - 2.77
+     - 2.48
+     - 3.22
    * - Power enabled (mW)
      - 2.5
-     - 1.81
+     - 1.82
      -
      -
    * - Current disabled, transistors (uA)
      - 5
      -
      -
-     - 2.91
+     - 3.34
+   * - Current disabled with the routed sequencer as kit cells, clock
+       running (uA)
+     - 5
+     -
+     -
+     - 4.70
 
-The disabled current on the transistors leaves out the sequencer, which runs
-as RTL in the benches. ``make seq-leakage`` synthesises it with
+The disabled current is the current into vdd. While down, the macro still
+sinks the 10 uA reference current from iref into vss, and that current is
+not counted in it.
+
+The first disabled-current figure leaves out the sequencer, which runs as
+RTL in the run bench. The second is the disabled bench, which simulates the
+routed sequencer as the kit's cell subcircuits with the clock running. ``make seq-leakage`` synthesises it with
 sky130_fd_sc_hd and reads its leakage from Liberty at the hottest corner
 (100 C, 1.95 V). Its share of the disabled current at the fast corner, from
 that target and the sign-off run, both of revision 9ce3210, is given below.
@@ -547,7 +587,7 @@ from their neighbours to keep coupling down.
    cmult_core as drawn by ``make layout`` (picture from ``make picture``).
 
 The block is signed off alone by ``signoff/cmult_core.toml``. Its sign-off run
-of revision 9ce3210 gave the results below.
+of revision 07d146c gave the results below.
 
 .. list-table::
    :header-rows: 1
@@ -560,17 +600,18 @@ of revision 9ce3210 gave the results below.
    * - LVS, Magic and Netgen
      - 97 devices and 10 ports match
    * - Extraction
-     - 3,499 fF of wiring capacitance
+     - 3,534 fF of wiring capacitance
    * - Area
-     - 53,039 um²
+     - 54,151 um²
    * - multiplier_q (at least 10), extracted core
-     - 25.2 / 38.2 / 14.6 (tt / slow / fast)
+     - 27.5 / 43.1 / 15.9 (tt / slow / fast), 11.06 at slow and 125 C
    * - Planted gate-via fault
      - caught by LVS
 
-The drawn core is the first cut's. The bandgap K line changes its sizes, and
-the core must be redrawn from the layout script's table when it lands (Design
-notes, 2.11).
+The drawn core is the first cut's, with the Gm3, Gm4 and damping tails of
+Design notes 2.15. The bandgap K line changes its sizes, and the core must
+be redrawn from the layout script's table when it lands (Design notes,
+2.11).
 
 10. Review
 ----------
@@ -595,13 +636,15 @@ still open are summarised below.
        five-sample wake-up misses through the servo hand-over.
    * - WR-1, WR-3, WR-4
      - The supply-up and minimum off times are stated, but the first
-       wake-up and the wake-up after a short enable still miss at slow on
-       the schematic core, and the power-up bench has no value at tt and
-       slow on the extracted core.
+       wake-up fails at tt and slow, the wake-ups after the minimum off
+       time and after a long enable fail at slow, and the power-up run at
+       fast is void (section 4.1).
    * - WR-5
      - VCM sits 2 to 13 mV below VCM_CSA. inp_step is still met.
    * - DR-4
-     - The FVF current source has no headroom at slow.
+     - The shaper amplifier's tail and the multiplier's Gm1 pair have 77 to
+       78 mV of the 100 mV headroom at slow.
    * - RR-9, RR-13
      - The unequal time constants are not in this revision. The channel
-       model reads -48.2 to -54.9 dBc of THD at 0.6 Vpp.
+       model reads -48.2 to -54.8 dBc of THD at 0.6 Vpp, and the
+       transistors -35.0 dBc at slow (section 5.1).

@@ -546,6 +546,13 @@ entries say so.
    capacitance off the output above a few MHz, moved the FVF's margin by
    under 2 degrees and the shaper's by under 1, and was left out.
 
+   With the output unloaded (1 fF in place of the 5 pF) at slow transistors,
+   -40 C and 1.98 V, the loops read -7.1 degrees for the buffer and -25.3
+   for the shaper before this fix, so the channel oscillated, and 23.3 and
+   120.8 degrees after it. A 20 uA, 20 ns kick into the unloaded output
+   then leaves 1.2 mV peak to peak after 0.3 us and 0.6 mV after 1 us, with
+   no oscillation (hand runs on revisions 2323f61 and 07d146c).
+
 3.11 Miller output floating while down
    With the larger Xcc of 3.10 the run bench at fast took 930 CPU s in
    place of 340 s. While the channel is down the Miller output is held by
@@ -896,6 +903,16 @@ entries say so.
    150 CPU minutes aimed at, with little room, and on a two-core machine
    it would take about 75 minutes. The run bench's samples are the first
    place to save, with a servo whose slow mode settles sooner (3.9).
+
+   ``.ci/run`` on a clean clone of revision 07d146c (loops of 3.10, core
+   tails of 2.15) took 223.7 CPU minutes (13,247 s user, 175 s system) and
+   31 min 33 s on eight cores. The run bench's runs took 432 to 645 s each
+   by their folders' times. On the same machine the run bench's processed
+   deck at tt, rerun by hand with signoff's start-up file, took 466 CPU s
+   with the circuit of 0ac5763 and 420 s with that of 07d146c, side by
+   side, against the 4.4 CPU minutes of the table above: the machine, not
+   the change, is about 1.7 times slower. The new buffer_loop and
+   shaper_loop take 15 to 22 s a run and miller_swing 63 to 78 s.
 
 6.14 Loop breaks inside the channel
    buffer_loop and shaper_loop break their loops in two copies of the

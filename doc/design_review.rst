@@ -621,3 +621,10 @@ did not make.
      - gm3 and gm4 up 14 % together, G_A up 9 %.
      - multiplier_q_slow_hot
      - Met, 11.06; K within 0.2 %.
+   * - SO-3
+     - Output unloaded, as behind an opened ADC switch: loops at -7 and -25
+       degrees at slow, -40 C, 1.98 V.
+     - serious
+     - The loop fix of SO-1; the 5 pF stated as always connected.
+     - buffer_loop unloaded, by hand
+     - 23 and 121 degrees, no oscillation.

@@ -52,13 +52,20 @@ The macro has the following ports. Supplies are 1.62 V to 1.98 V, -40 C to
 | port | direction | function |
 |---|---|---|
 | inp | analog in | charge input, CSA virtual ground at VCM_CSA |
-| out | analog out | band-passed output, rests at vdd/2, 5 pF load, valid while ready is high |
+| out | analog out | band-passed output, rests at vdd/2, 5 pF load that must stay connected, valid while ready is high |
 | iref | analog in | 10 uA reference current sunk by the macro |
 | clk | digital in | 4 MHz clock |
 | en | digital in | enable, asynchronous |
 | k[3:0] | digital in | static K code, nominal code 8 |
 | ready | digital out | output valid |
 | vdd, vss | supply | |
+
+The output's 5 pF is part of the buffer's compensation. With out unloaded,
+as behind an ADC whose sampling switch has opened, the FVF's local loop
+keeps only 23 degrees at slow transistors, -40 C and 1.98 V (buffer_loop
+with the load removed, run by hand on revision 07d146c), against 66 degrees
+with the load at the same condition. The revision before the loop fix of design notes 3.10
+oscillated there.
 
 The timing of en and ready is given below. Cycles are periods of the 4 MHz
 clock, counted from the second clock edge that sees en high.
@@ -94,79 +101,86 @@ The sequencer's phases are listed below.
 The table gives every row of the specification, with its limit and the worst
 figure over the sign-off corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C,
 res and cap high) and fast (ff, 1.98 V, 125 C, res and cap low). Every figure
-comes from the `signoff run signoff/channel.toml` of revision 0ac5763
-(`make check` in `.ci/run` on a clean clone), which simulates the multiplier core as its extracted layout
-(capacitance only, section 7) and every other block as its schematic, with
-junction areas and estimated wire loads. Rows that are not met are listed in
-`signoff/pending` with their reasons. The datasheet's figures are still those
-of revision 9ce3210.
+comes from the `signoff run signoff/channel.toml` of revision 07d146c
+(`make check` in `.ci/run` on a clean clone), which simulates the multiplier
+core as its extracted layout (capacitance only, section 7) and every other
+block as its schematic, with junction areas and estimated wire loads. Rows
+that are not met are listed in `signoff/pending` with their reasons, and a
+case that fails is written as failing. The datasheet's results table and
+plots come from the same run, and its other tables name their run.
 
 | row | limit | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
-| function_tt | 0.375 to 0.625 V/pC | 0.479 | | | run | met, 23.4 % under the maximum |
-| function | 0.375 to 0.625 V/pC | 0.479 | 0.387 | 0.584 | run | met, 3.3 % above the minimum |
-| centre_frequency | 160 to 240 kHz | 190.4 to 207.2 | 163.4 to 179.9 | 211.9 to 227.6 | ac | met, 2.1 % above the minimum |
-| tuning_low | ≤ 140 kHz | 118.2 | | | tune | met, 15.6 % under the maximum |
-| tuning_high | ≥ 280 kHz | 376.2 | | | tune | met, 34.3 % above the minimum |
-| tuning_best | ≤ 5 % | 0.139 | 2.09 | 2.71 | tune | met, 45.9 % under the maximum |
-| multiplier_q | ≥ 10  | 25.20 | 38.19 | 14.59 | ymult | met, 45.9 % above the minimum |
-| peak_gain | 0.375 to 0.625 V/pC | 0.508 | 0.426 | 0.627 | ac | pending |
-| noise | ≤ 5 fC | 2.78 | 2.48 | 3.26 | noise | met, 34.8 % under the maximum |
+| function_tt | 0.375 to 0.625 V/pC | 0.478 |  |  | run | met, 23.6 % under the maximum |
+| function | 0.375 to 0.625 V/pC | 0.478 | 0.382 | 0.580 | run | met, 1.8 % above the minimum |
+| centre_frequency | 160 to 240 kHz | 193.7 to 204.1 | 167.3 to 177.9 | 210.5 to 221.5 | ac | met, 4.6 % above the minimum |
+| tuning_low | ≤ 140 kHz | 118.7 |  |  | tune | met, 15.2 % under the maximum |
+| tuning_high | ≥ 280 kHz | 370.4 |  |  | tune | met, 32.3 % above the minimum |
+| tuning_best | ≤ 5 % | 0.302 | 2.00 | 0.883 | tune | met, 60.0 % under the maximum |
+| multiplier_q | ≥ 10 | 27.50 | 43.08 | 15.93 | ymult | met, 59.3 % above the minimum |
+| peak_gain | 0.375 to 0.625 V/pC | 0.506 | 0.426 | 0.622 | ac | met, 0.4 % under the maximum |
+| noise | ≤ 5 fC | 2.77 | 2.48 | 3.22 | noise | met, 35.5 % under the maximum |
 | wake_ready | ≤ 20 us | 19.35 | 19.35 | 19.35 | run | met, 3.2 % under the maximum |
-| wake_baseline | ≤ 5 mV | 1.68 | 2.84 | 2.09 | run | met, 43.2 % under the maximum |
-| power_enabled | ≤ 2.5 mW | 1.81 | | | run | met, 27.4 % under the maximum |
-| current_disabled | ≤ 5 uA | | | 3.21 | run | met, 35.9 % under the maximum |
-| csa_phase_margin | ≥ 50 deg | 61.35 | 86.45 | 55.91 | csa_loop | met, 11.8 % above the minimum |
-| shaper_phase_margin | ≥ 50 deg | 77.85 | 97.57 | 54.41 | shaper_loop | met, 8.8 % above the minimum |
-| buffer_phase_margin | ≥ 50 deg | 59.36 | 55.09 | 54.67 | buffer_loop | met, 9.3 % above the minimum |
-| model_centre_frequency | ≤ 5 % | 1.27 | 1.22 | 1.58 | model | met, 68.5 % under the maximum |
-| sequencer_bench | ≤ 0  | 0 | | | seq_bench | met |
-| sequencer_violations | ≤ 0  | 0 | | | seq_flow | met |
-| sequencer_slack | ≥ 0 ns | 0.204 | | | seq_flow | met |
-| thd | ≤ -40 dBc | -50.62 | -48.41 | -55.20 | model | stretch, met, 21.0 % under the maximum |
-| multiplier_q_band | ≥ 20  | 91.22 | 127.3 | 56.81 | ymult | stretch, met, 2.8 times the limit |
-| headroom | ≥ 100 mV | | 77.11 | | headroom | pending |
-| port_loop_margin | ≥ 30 deg | 61.35 | 61.49 | 60.62 | port_loop | met, 2.0 times the limit |
-| port_loop_margin_fast_cold | ≥ 30 deg | | | 58.77 (-40 C) | port_loop | met, 95.9 % above the minimum |
-| csa_gain_200k | ≥ 250  | 478.7 | 463.7 | 459.0 | csa_loop | met, 83.6 % above the minimum |
-| output_rest | ≤ 20 mV | 4.51 to 14.59 | 8.51 to 19.03 | 1.02 to 10.73 | ac | met, 4.8 % under the maximum |
-| inp_step | ≤ 1 mV | 0.11 | 0.256 | 0.595 | run | met, 40.5 % under the maximum |
-| wake_mismatch | ≤ 5 mV | 1.61 to 3.41 (1 of 5 void) | 2.54 (4 of 5 void) | 2.08 (4 of 5 void) | run | pending |
-| inp_step_mismatch | ≤ 1 mV | 0.105 to 0.174 (1 of 5 void) | 0.253 (4 of 5 void) | 0.563 (4 of 5 void) | run | pending |
-| powerup_first | ≤ 5 mV | 26.92 | void | void | powerup | pending |
-| powerup_reenable | ≤ 5 mV | 4.42 | void | void | powerup | pending |
-| powerup_long_enable | ≤ 5 mV | 3.66 | void | void | powerup | pending |
-| miller_swing | ≥ 200 mV | 655.8 | 576.6 | 910.8 | shaper_loop | met, 2.9 times the limit |
-| multiplier_tank | ≤ 5  | 3.15 | 3.91 | 2.63 | ymult | met, 21.8 % under the maximum |
-| wake_baseline_code_ends | ≤ 5 mV | 0.795 to 3.67 | | | run | met, 26.5 % under the maximum |
-| current_disabled_total | ≤ 5 uA | | | 4.65 | disabled | met, 6.9 % under the maximum |
-| servo_offset_step | ≤ 0.3 mV | 0.0019 to 0.146 | 0.0014 to 0.0643 | 0.000499 to 0.0375 | servo_offset | met, 51.4 % under the maximum |
-| servo_margin_fast | ≥ 50 deg | 92.22 | 93.59 | 90.71 | servo_loop | met, 81.4 % above the minimum |
-| servo_margin_slow | ≥ 50 deg | 89.34 | 89.55 | 89.00 | servo_loop | met, 78.0 % above the minimum |
-| centre_frequency_slow_hot | 160 to 240 kHz | | 136.1 to 145.8 (125 C) | | ac | pending |
-| peak_gain_slow_hot | 0.375 to 0.625 V/pC | | 0.475 (125 C) | | ac | met, 24.0 % under the maximum |
-| centre_frequency_fast_cold | 160 to 240 kHz | | | 254.2 to 280.7 (-40 C) | ac | pending |
-| peak_gain_fast_cold | 0.375 to 0.625 V/pC | | | 0.58 (-40 C) | ac | met, 7.1 % under the maximum |
-| centre_frequency_fast_low_supply | 160 to 240 kHz | | | 214.2 to 229.9 (1.62 V) | ac | met, 4.2 % under the maximum |
-| peak_gain_fast_low_supply | 0.375 to 0.625 V/pC | | | 0.608 (1.62 V) | ac | met, 2.7 % under the maximum |
+| wake_baseline | ≤ 5 mV | 1.75 | 2.50 | 1.79 | run | met, 50.0 % under the maximum |
+| power_enabled | ≤ 2.5 mW | 1.82 |  |  | run | met, 27.1 % under the maximum |
+| current_disabled | ≤ 5 uA |  |  | 3.34 | run | met, 33.3 % under the maximum |
+| csa_phase_margin | ≥ 50 deg | 61.32 | 86.43 | 55.91 | csa_loop | met, 11.8 % above the minimum |
+| shaper_phase_margin | ≥ 50 deg | 97.83 | 110.9 | 85.46 | shaper_loop | met, 70.9 % above the minimum |
+| buffer_phase_margin | ≥ 50 deg | 71.47 | 70.34 | 62.93 | buffer_loop | met, 25.9 % above the minimum |
+| model_centre_frequency | ≤ 5 % | 1.30 | 1.30 | 1.61 | model | met, 67.8 % under the maximum |
+| sequencer_bench | ≤ 0 | 0 |  |  | seq_bench | met |
+| sequencer_violations | ≤ 0 | 0 |  |  | seq_flow | met |
+| sequencer_slack | ≥ 0 ns | 0.204 |  |  | seq_flow | met |
+| thd | ≤ -40 dBc | -50.27 | -48.20 | -54.81 | model | stretch, met on the model only; on transistors -35.0 dBc at slow (below) |
+| multiplier_q_band | ≥ 20 | 97.83 | 139.8 | 60.78 | ymult | stretch, met, 3.0 times the limit |
+| headroom | ≥ 100 mV |  | 77.11 |  | headroom | pending |
+| port_loop_margin | ≥ 30 deg | 60.14 | 60.00 | 58.76 | port_loop | met, 95.9 % above the minimum |
+| port_loop_margin_fast_cold | ≥ 30 deg |  |  | 57.81 (-40 C) | port_loop | met, 92.7 % above the minimum |
+| csa_gain_200k | ≥ 250 | 478.7 | 463.6 | 459.1 | csa_loop | met, 83.6 % above the minimum |
+| output_rest | ≤ 20 mV | 2.93 to 12.13 | 7.06 to 16.67 | 0.720 to 8.25 | ac | met, 16.7 % under the maximum |
+| inp_step | ≤ 1 mV | 0.110 | 0.256 | 0.595 | run | met, 40.5 % under the maximum |
+| wake_mismatch | ≤ 5 mV | 1.87 to 3.11 | fails: 2.03 in the one valid run, and the four void runs read 3.15 to 5.44 | 1.43 to 1.80, and the two void runs read 2.25 and 2.52 | run | pending |
+| inp_step_mismatch | ≤ 1 mV | 0.0905 to 0.148 | 0.231 in the one valid run (0.191 to 0.318 in the void runs) | 0.510 to 0.649 (0.515 and 0.519 in the void runs) | run | pending |
+| powerup_first | ≤ 5 mV | 23.9, fails | 124.1, fails | void: read 3.62 with the output still moving | powerup | pending |
+| powerup_reenable | ≤ 5 mV | 4.05 | 27.6, fails | void: read 3.89 with the output still moving | powerup | pending |
+| powerup_long_enable | ≤ 5 mV | 4.54 | 56.7, fails | void: read 4.01 with the output still moving | powerup | pending |
+| miller_swing | ≥ 200 mV | 655.7 | 576.6 | 910.8 | miller_swing | met, 2.9 times the limit |
+| multiplier_tank | ≤ 5 | 3.12 | 3.93 | 2.60 | ymult | met, 21.4 % under the maximum |
+| wake_baseline_code_ends | ≤ 5 mV | 0.884 to 2.67 |  |  | run | met, 46.6 % under the maximum |
+| current_disabled_total | ≤ 5 uA |  |  | 4.70 | disabled | met, 5.9 % under the maximum |
+| servo_offset_step | ≤ 0.3 mV | 0.0155 to 0.160 | 0.00183 to 0.120 | 0.000954 to 0.0648 | servo_offset | met, 46.7 % under the maximum |
+| servo_margin_fast | ≥ 50 deg | 90.04 | 91.87 | 87.62 | servo_loop | met, 75.2 % above the minimum |
+| servo_margin_slow | ≥ 50 deg | 89.40 | 89.61 | 89.07 | servo_loop | met, 78.1 % above the minimum |
+| centre_frequency_slow_hot | 160 to 240 kHz |  | 137.2 to 143.7 (125 C) |  | ac | pending |
+| peak_gain_slow_hot | 0.375 to 0.625 V/pC |  | 0.472 (125 C) |  | ac | met, 24.4 % under the maximum |
+| centre_frequency_fast_cold | 160 to 240 kHz |  |  | 258.9 to 275.9 (-40 C) | ac | pending |
+| peak_gain_fast_cold | 0.375 to 0.625 V/pC |  |  | 0.580 (-40 C) | ac | met, 7.2 % under the maximum |
+| centre_frequency_fast_low_supply | 160 to 240 kHz |  |  | 212.1 to 222.5 (1.62 V) | ac | met, 7.3 % under the maximum |
+| peak_gain_fast_low_supply | 0.375 to 0.625 V/pC |  |  | 0.603 (1.62 V) | ac | met, 3.5 % under the maximum |
+| buffer_phase_margin_fast_low_supply | ≥ 50 deg |  |  | 60.70 (1.62 V) | buffer_loop | met, 21.4 % above the minimum |
+| shaper_phase_margin_fast_low_supply | ≥ 50 deg |  |  | 84.33 (1.62 V) | shaper_loop | met, 68.7 % above the minimum |
+| multiplier_q_slow_hot | ≥ 10 |  | 11.05 (125 C) |  | ymult | met, 10.5 % above the minimum |
 
 The rows from headroom on are the project's own, taken from the design
 review (Design review). The centre-frequency and output rest rows run
 20 fixed-seed mismatch samples at each corner, and wake_mismatch and
-inp_step_mismatch five. The last six rows hold the centre and the peak gain at
-the crossed conditions: the corner's transistors, R and C with the other end
-of the temperature range, or with the lowest supply. The code-end row runs
+inp_step_mismatch five. Six rows hold the centre and the peak gain at the
+crossed conditions: the corner's transistors, R and C with the other end of
+the temperature range, or with the lowest supply. The buffer and shaper loop
+margins are read with each loop broken inside the enabled channel (Design
+notes, 6.14), and also at fast with 1.62 V, and the multiplier's quality
+also at slow with 125 C. The code-end row runs
 the wake-up at codes 0 and 15 at tt, and the servo rows hold the servo's
 offset step between its modes over 20 samples and its loop margin in each
 mode. A run-bench or power-up run whose output still moves at the end of its
 window is void, and the sign-off counts such a row as not measured (no
-value).
+value). The table gives what the void runs read, but they are not met.
 The noise figure is the integrated output noise from 50 kHz to 1 MHz divided
 by the peak gain, from `.noise`.
 
 The wake-up figures carry the simulator's own error, measured at tt by
-running the sign-off's processed deck again at 1 ns steps (Design notes,
-6.11 and 6.12). The run bench holds its steps to 2 ns and stops the clock
+running the sign-off's processed deck of revision 0ac5763 again at 1 ns
+steps (Design notes, 6.11 and 6.12), and not measured again since. The run bench holds its steps to 2 ns and stops the clock
 5.5 us after ready. Against 1 ns its baseline_mv reads 0.06 mV high
 (1.682 against 1.619 mV), its burst gain 0.2 % low, its drift figure
 0.14 mV low (0.029 against 0.172 mV), and the output deviates by up to
@@ -186,7 +200,9 @@ while the channel is down, and it is built from clkbuf_2 cells (Design
 notes, 8.5). The kit's Liberty files give the same cells about 2.5 uA more
 leakage than their SPICE models at 125 C, so the figure stands on the SPICE
 cells. `make seq-leakage` (outside CI) still gives the Liberty estimate
-without a clock tree.
+without a clock tree. Both disabled-current rows count the current into
+vdd. While down, the macro still sinks the 10 uA reference current from
+iref into vss, and that current is not counted.
 
 The model rows read the Verilog-A channel model (`model/channel.va`), which
 `make model` compiles with OpenVAF. At each corner the model bench
@@ -196,7 +212,12 @@ amplifier with the buffer and the servo, and the output swing. It fits the
 model's parameters to those runs, simulates the whole channel on transistors
 as the ac bench does, and compares the two centres. THD is read on the model
 from 64 periods at 200 kHz with 0.6 Vpp at the output, after 400 us of
-settling. The model's peak gain lies 2.6 to 4.6 % above the transistors'. It
+settling, and the thd row is the model's figure only. On transistors the
+channel misses -40 dBc at 0.6 Vpp at slow: a transient of the enabled
+channel with a 200 kHz charge sine that gives 0.600 Vpp read -35.0 dBc
+(1.77 %, mostly second harmonic, over the last period of 160 us; run by
+hand on revision 07d146c, not a CI bench). Its cause has not been run down.
+The model's peak gain lies 2.6 to 4.7 % above the transistors'. It
 leaves out the isolation switch in series with the transducer and the
 capacitance of the CSA's input pair.
 
@@ -252,12 +273,15 @@ These targets serve the parts of the check one at a time:
 Python module, `$PYTHON_EXE`).
 
 `.ci/run` installs what the checks use and calls `make check`. On a clean
-clone of revision 0ac5763 with an empty HOME it took 22 min 19 s on eight
-cores and 127.6 CPU minutes (user and system time), and 144.3 CPU minutes
-for revision 67eece9, against 220 CPU minutes for revision 9ce3210, so a
-two-core machine needs about 65 to 75 minutes. The run
-bench's 20 runs take about 99 of them (Design notes, 6.13). The machine must
-provide ngspice 45 with d_cosim, Icarus Verilog, OpenVAF, Yosys, OpenROAD
+clone of revision 07d146c with an empty HOME it took 31 min 33 s on eight
+cores and 223.7 CPU minutes (user and system time). Revision 0ac5763 had
+taken 127.6 CPU minutes on the machine of its run, but on the machine of
+this run the run bench's processed deck at tt took 466 CPU s with the
+circuit of 0ac5763 and 420 s with that of 07d146c (two decks side by side),
+so most of the rise is the machine's. By their run times the run bench's
+20 runs take about 150 of the 224 CPU minutes here, so a two-core machine
+of this speed would need close to 115 minutes, near CI's 120 (Design notes,
+6.13). The machine must provide ngspice 45 with d_cosim, Icarus Verilog, OpenVAF, Yosys, OpenROAD
 with OpenROAD-flow-scripts under `FLOW_HOME`, the sky130A PDK under
 `PDK_ROOT` and `signoff`. The datasheet tables and plots need matplotlib.
 
