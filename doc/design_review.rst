@@ -568,7 +568,7 @@ of their rows, unless a hand run is named.
        through each wake-up and its truncation tolerance restored, a table
        of every bench's CPU time (design notes 6.13).
      - cost table in the design notes, one measured CI run
-     - ``.ci/run`` on a clean clone took 144.3 and 127.6 CPU minutes in two runs (26 min 50 s and 22 min 19 s on eight cores), against 220 CPU minutes before. The run bench costs 4.4 to 5.6 CPU minutes a run against the 2 aimed at, and one mismatch sample at fast did not finish in 15 minutes.
+     - ``.ci/run`` on a clean clone took 144.3 and 127.6 CPU minutes in two runs (26 min 50 s and 22 min 19 s on eight cores), against 220 CPU minutes before. The run bench costs 4.4 to 5.6 CPU minutes a run against the 2 aimed at, and one mismatch sample at fast did not finish in 15 minutes. Not met on the machine of revision 07d146c's run: 223.7 CPU minutes, about 1.7 times slower for the same deck (design notes 6.13).
    * - RV-6
      - The run bench's output walked by about 0.9 mV from clock edge to
        clock edge in the quiet window at 5 ns steps, with no circuit path

@@ -63,9 +63,9 @@ The macro has the following ports. Supplies are 1.62 V to 1.98 V, -40 C to
 The output's 5 pF is part of the buffer's compensation. With out unloaded,
 as behind an ADC whose sampling switch has opened, the FVF's local loop
 keeps only 23 degrees at slow transistors, -40 C and 1.98 V (buffer_loop
-with the load removed, run by hand on revision 07d146c), against 66 degrees
-with the load at the same condition. The revision before the loop fix of design notes 3.10
-oscillated there.
+with the load removed, run by hand on revision 07d146c), against 66
+degrees with the load at the same condition. The revision before the loop
+fix of design notes 3.10 oscillated there.
 
 The timing of en and ready is given below. Cycles are periods of the 4 MHz
 clock, counted from the second clock edge that sees en high.
@@ -180,9 +180,9 @@ by the peak gain, from `.noise`.
 
 The wake-up figures carry the simulator's own error, measured at tt by
 running the sign-off's processed deck of revision 0ac5763 again at 1 ns
-steps (Design notes, 6.11 and 6.12), and not measured again since. The run bench holds its steps to 2 ns and stops the clock
-5.5 us after ready. Against 1 ns its baseline_mv reads 0.06 mV high
-(1.682 against 1.619 mV), its burst gain 0.2 % low, its drift figure
+steps (Design notes, 6.11 and 6.12), and not measured again since. The run
+bench holds its steps to 2 ns and stops the clock 5.5 us after ready.
+Against 1 ns its baseline_mv reads 0.06 mV high (1.682 against 1.619 mV), its burst gain 0.2 % low, its drift figure
 0.14 mV low (0.029 against 0.172 mV), and the output deviates by up to
 0.59 mV from the 1 ns run in the window, right after the clock stops. So
 wake_baseline, wake_baseline_code_ends and wake_mismatch are about 0.1 mV
@@ -322,7 +322,7 @@ keep coupling down. The picture is drawn by `make picture` from the built GDS.
 Every bench of `signoff/channel.toml` simulates the extracted core, with
 capacitance only, in place of the schematic; the core's schematic carries no
 estimated wire loads any more. `signoff/cmult_core.toml` signs off the drawn
-block alone, and its `signoff run` of this revision's sizes gave the
+block alone, and its `signoff run` on revision 07d146c gave the
 following results.
 
 | check | result |
@@ -336,8 +336,8 @@ following results.
 
 The multiplier's figures from the ymult bench, without mismatch, are given
 below for the extracted core and for the schematic without wire loads
-(`signoff sim signoff/channel.toml ymult --corner C --samples 0`, with
-`--schematic` for the second). The last column is slow transistors with
+(`signoff sim signoff/channel.toml ymult --corner C --samples 0` on
+revision 07d146c, with `--schematic` for the second). The last column is slow transistors with
 high R and C at 1.62 V and 125 C, the row multiplier_q_slow_hot.
 
 | figure | tt | slow | fast | slow, 125 C |
